@@ -16,6 +16,10 @@ meas tran vpp pp vd from=80n to=100n
 meas tran idd avg i(vdd) from=80n to=100n
 meas tran vsup avg v(vdd) from=80n to=100n
 
+* supply current with en low, from the bias point before the edge
+let off_na = -i(vdd)[0] * 1e9
+echo "off_na = $&off_na"
+
 * report power only for a running oscillator
 if vpp > 0.4
   let power_mw = -idd * vsup * 1e3

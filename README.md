@@ -55,6 +55,9 @@ transient, plus an FM term for the noise of the varactor bias resistors and the
 var_bias taps. The PLL's loop filter is left out. The stretch rows give 30.9%
 overlap at worst (met) and -115.9 dBc/Hz at typical (missed, -118 wanted).
 
+With en low the IP draws 2.9 nA at typical (power run, off_na), so every
+current stops.
+
 What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Ports
