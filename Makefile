@@ -6,7 +6,7 @@ TYPICAL  := tt_027C_1v80
 BENCHES  := tuning startup gm_margin phase_noise power varactor_cv var_bias_levels band_unit_cq out_buf_drive
 PYTHON   ?= python3
 
-.PHONY: all test pytest signoff pending clean
+.PHONY: all test pytest signoff pending crossings modes clean
 
 # every bench at typical, then the table of results
 all:
@@ -28,6 +28,29 @@ signoff: pending
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+CROSSINGS := x_ss_lowrc_n40C_1v62,x_ff_highrc_085C_1v62,x_ff_lowrc_085C_1v62,x_tt_027C_1v62,x_tt_027C_1v98
+CROSSING_BENCHES := varactor_cv var_bias_levels band_unit_cq out_buf_drive gm_margin startup tuning
+crossings:
+	mkdir -p build
+	signoff sim runs/records.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings > build/crossings.log 2>&1; echo "exit status $$?" >> build/crossings.log
+	{ echo "# Crossings of the ranges"; echo; \
+	  echo "Written by \`make crossings\` from the run below; every line of its output is kept, failures too."; echo; \
+	  echo '```'; echo "signoff sim runs/records.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0"; echo '```'; echo; \
+	  cat build/crossings/spec/table.md; echo; echo '```'; cat build/crossings.log; echo '```'; } > runs/crossings.md
+
+# start-up on a 1 us supply ramp at both slow corners, outside CI
+MODE_CORNERS := ss_n40C_1v62,ss_085C_1v62
+modes:
+	mkdir -p build
+	signoff sim runs/records.toml supply_ramp --corner $(MODE_CORNERS) --samples 0 \
+	    --out build/modes > build/modes.log 2>&1; echo "exit status $$?" >> build/modes.log
+	{ echo "# Supply ramp"; echo; \
+	  echo "Written by \`make modes\` from the run below, failures too. vdd, the divider's supply and en ramp from 0 to the corner's supply in 1 us, band 11, vtune 0.2 V."; echo; \
+	  echo '```'; echo "signoff sim runs/records.toml supply_ramp --corner $(MODE_CORNERS) --samples 0"; echo '```'; echo; \
+	  echo '```'; cat build/modes.log; echo '```'; } > runs/modes.md
 
 clean:
 	rm -rf build
