@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""VCO core layout"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+DBU = 0.001
+
+# drawing layers (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
+    "m5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+
+# cut size, spacing, and enclosure below and above, um
+CUTS = {
+    ("li", "m1"): ("mcon", 0.17, 0.19, 0.0, 0.06),
+    ("m1", "m2"): ("via1", 0.15, 0.17, 0.085, 0.085),
+    ("m2", "m3"): ("via2", 0.20, 0.20, 0.085, 0.065),
+    ("m3", "m4"): ("via3", 0.20, 0.20, 0.09, 0.065),
+    ("m4", "m5"): ("via4", 0.80, 0.80, 0.19, 0.31),
+}
+STACK = ["li", "m1", "m2", "m3", "m4", "m5"]
+
+# device cells, each made once by Magic's generator; MOSFET w is one finger's width
+DEVICES = {
+    "fixed_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 12.9, "l": 12.9}),
+    "band_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 9.3, "l": 9.3}),
+    "band_switch": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.15, "nf": 6}),
+    "band_block": ("sky130_fd_pr__res_high_po_0p35", {"l": 30}),
+}
+
+
+def grid(value):
+    """Snap a length in um to the 5 nm manufacturing grid, in database units."""
+    return int(round(value / 0.005)) * 5
+
+
+class Drawing:
+    """A layout with the kit's devices from Magic's generators and plain shapes."""
+
+    def __init__(self, folder):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.folder = folder
+        self.devices = {}
+        os.makedirs(folder, exist_ok=True)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    # devices
+    def generate(self, requests):
+        """Make each (key, generator, parameters) cell with one Magic run and read it in."""
+        script = []
+        for key, generator, parameters in requests:
+            words = " ".join(f"{name} {value}" for name, value in parameters.items())
+            path = os.path.join(self.folder, f"{key}.gds")
+            script += [f"set c [magic::gencell_makecell sky130::{generator} {words}]",
+                       "load $c", f"gds write {path}", f'puts "CELL {key} $c"']
+        script.append("quit -noprompt")
+        tcl = os.path.join(self.folder, "devices.tcl")
+        with open(tcl, "w") as handle:
+            handle.write("\n".join(script) + "\n")
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, tcl],
+                                capture_output=True, text=True, cwd=self.folder)
+        names = {}
+        for line in result.stdout.splitlines():
+            if line.startswith("CELL "):
+                _, key, name = line.split()
+                names[key] = name
+        for key, _, _ in requests:
+            if key not in names:
+                raise RuntimeError(f"Magic made no cell for {key}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+            self.layout.read(os.path.join(self.folder, f"{key}.gds"))
+            self.devices[key] = self.layout.cell(names[key])
+
+    def shapes_of(self, cell, name):
+        """Return the boxes of one layer in a cell, flattened, in um."""
+        boxes = []
+        iterator = cell.begin_shapes_rec(self.layer(name))
+        while not iterator.at_end():
+            box = iterator.shape().bbox().transformed(iterator.trans())
+            boxes.append(db.DBox(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+            iterator.next()
+        return boxes
+
+    # shapes
+    def box(self, cell, name, x1, y1, x2, y2):
+        cell.shapes(self.layer(name)).insert(
+            db.Box(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2))))
+
+    def label(self, cell, name, text, x, y):
+        cell.shapes(self.layout.layer(*LABELS[name])).insert(db.Text(text, db.Trans(grid(x), grid(y))))
+
+    def cuts(self, cell, lower, upper, x1, y1, x2, y2):
+        """Fill a box with one cut layer, enclosed by both metals."""
+        cut, size, space, below, above = CUTS[(lower, upper)]
+        margin = max(below, above)
+        x1, x2 = min(x1, x2), max(x1, x2)
+        y1, y2 = min(y1, y2), max(y1, y2)
+        columns = max(1, int((x2 - x1 - 2 * margin + space + 1e-6) // (size + space)))
+        rows = max(1, int((y2 - y1 - 2 * margin + space + 1e-6) // (size + space)))
+        if x2 - x1 < size + 2 * margin - 1e-6 or y2 - y1 < size + 2 * margin - 1e-6:
+            raise ValueError(f"{cut}: box {x2 - x1:.3f} by {y2 - y1:.3f} um holds no cut")
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        left = grid((x1 + x2 - width) / 2) * DBU
+        bottom = grid((y1 + y2 - height) / 2) * DBU
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * (size + space)
+                y = bottom + row * (size + space)
+                self.box(cell, cut, x, y, x + size, y + size)
+        self.box(cell, lower, x1, y1, x2, y2)
+        self.box(cell, upper, x1, y1, x2, y2)
+
+    def stack(self, cell, lower, upper, x1, y1, x2, y2):
+        """Connect a box from one metal up to another through every layer between."""
+        start, end = STACK.index(lower), STACK.index(upper)
+        for index in range(start, end):
+            self.cuts(cell, STACK[index], STACK[index + 1], x1, y1, x2, y2)
+
+    def place(self, parent, child, x, y, mirror=False, rotate=0):
+        """Place a cell with its origin at x, y um."""
+        transform = db.Trans(rotate // 90, mirror, grid(x), grid(y))
+        parent.insert(db.CellInstArray(child.cell_index(), transform))
+        return transform
+
+    # generated MOSFETs
+    def channels(self, key):
+        """Return the x centres of a generated MOSFET's source and drain strips, left to right."""
+        strips = [b for b in self.shapes_of(self.devices[key], "m1") if b.height() > 1.0]
+        return sorted(b.center().x for b in strips)
+
+    def gate_pads(self, key):
+        """Return the centres of a generated MOSFET's gate contacts, as (x, y)."""
+        pads = [b for b in self.shapes_of(self.devices[key], "m1") if b.height() < 1.0]
+        return sorted((b.center().x, b.center().y) for b in pads)
+
+    def join_channels(self, cell, key, x, y, even_y, odd_y):
+        """Tie alternate strips together on metal 2, even ones at even_y and odd ones at odd_y."""
+        xs = [x + strip for strip in self.channels(key)]
+        for index, strip in enumerate(xs):
+            level = y + (even_y if index % 2 == 0 else odd_y)
+            self.cuts(cell, "m1", "m2", strip - 0.16, level - 0.16, strip + 0.16, level + 0.16)
+        for level, group in ((even_y, xs[0::2]), (odd_y, xs[1::2])):
+            if group:
+                self.box(cell, "m2", group[0] - 0.16, y + level - 0.3, group[-1] + 0.16, y + level + 0.3)
+        return xs
+
+    def join_gates(self, cell, key, x, y, side):
+        """Tie every gate contact on metal 1 round one side (x of the joining strip, relative)."""
+        pads = self.gate_pads(key)
+        for top in (True, False):
+            row = [p for p in pads if (p[1] > 0) == top]
+            if row:
+                level = row[0][1]
+                self.box(cell, "m1", x + min(side, row[0][0] - 0.145), y + level - 0.115,
+                         x + max(side, row[-1][0] + 0.145), y + level + 0.115)
+        levels = [p[1] for p in pads]
+        self.box(cell, "m1", x + side - 0.075, y + min(levels) - 0.115, x + side + 0.075, y + max(levels) + 0.115)
+
+
+# Blocks
+# Each returns its cell and its ports as name: (layer, x, y). The tank's axis is x = 0,
+# with tp on the left and tn on the right; capacitor top plates are on metal 4.
+
+def draw_c_fixed(d):
+    """Two anti-parallel halves, each plate on both tank sides."""
+    cap = d.devices["fixed_cap"]
+    half = cap.dbbox().width() / 2
+    cell = d.layout.create_cell("c_fixed")
+    x = half + 1.2
+
+    # place the halves, bottom plate strips toward the axis
+    d.place(cell, cap, -x, 0)
+    d.place(cell, cap, x, 0, rotate=180)
+
+    # cross the bottom plates over to the other side
+    strip = min(d.shapes_of(cap, "m4"), key=lambda b: b.width()).center().x
+    strip_left, strip_right = -x + strip, x - strip
+    top = cap.dbbox().top
+    d.box(cell, "m4", strip_left - 0.24, -top - 1.85, strip_left + 0.24, -top + 0.06)
+    d.box(cell, "m4", strip_left - 0.24, -top - 1.85, x + 2.0, -top - 0.85)
+    d.box(cell, "m4", x - 2.0, -top - 1.85, x + 2.0, -top + 0.4)
+    d.box(cell, "m4", strip_right - 0.24, top - 0.06, strip_right + 0.24, top + 1.85)
+    d.box(cell, "m4", -x - 2.0, top + 0.85, strip_right + 0.24, top + 1.85)
+    d.box(cell, "m4", -x - 2.0, top - 0.4, -x + 2.0, top + 1.85)
+    return cell, {"tp": ("m4", -x, 0), "tn": ("m4", x, 0)}
+
+
+def draw_band_unit(d):
+    """Switch on the axis, series capacitors mirrored either side, blocking resistors below."""
+    switch, block, cap = d.devices["band_switch"], d.devices["band_block"], d.devices["band_cap"]
+    cell = d.layout.create_cell("band_unit")
+    switch_box, block_box, cap_box = switch.dbbox(), block.dbbox(), cap.dbbox()
+
+    # switch: even strips a, odd strips b, gates joined on the left
+    d.place(cell, switch, 0, 0)
+    d.join_channels(cell, "band_switch", 0, 0, 1.5, -1.5)
+    gate_x = switch_box.left + 0.245
+    d.join_gates(cell, "band_switch", 0, 0, gate_x)
+
+    # series capacitors with their bottom plates facing the switch
+    x = switch_box.right + 0.6 + cap_box.width() / 2
+    d.place(cell, cap, -x, 0)
+    d.place(cell, cap, x, 0, mirror=True, rotate=180)
+    edge = x - cap_box.width() / 2
+    d.box(cell, "m3", -edge, 1.2, -1.05, 1.8)
+    d.box(cell, "m3", 1.05, -1.8, edge, -1.2)
+    d.cuts(cell, "m2", "m3", -1.45, 1.2, -1.05, 1.8)
+    d.cuts(cell, "m2", "m3", 1.05, -1.8, 1.45, -1.2)
+
+    # blocking resistors below, their far ends joined as the bias node
+    y = switch_box.bottom - 0.7 - block_box.height() / 2
+    reach = block_box.height() / 2 - 1.855
+    for side, level in ((-1.2, 1.8), (1.2, -1.2)):
+        d.place(cell, block, side, y)
+        d.stack(cell, "m1", "m3", side - 0.2, y + reach - 0.6, side + 0.2, y + reach + 0.6)
+        d.box(cell, "m3", side - 0.2, y + reach, side + 0.2, level)
+    d.box(cell, "m1", -1.325, y - reach - 0.4, 1.325, y - reach + 0.4)
+
+    # substrate tie on the switch's ring
+    ring_y = switch_box.bottom + 0.21
+    d.cuts(cell, "li", "m1", -0.145, ring_y - 0.145, 0.145, ring_y + 0.145)
+    return cell, {"tp": ("m4", -x - 1, 0), "tn": ("m4", x + 1, 0), "gate": ("m1", gate_x, 0),
+                  "bias": ("m1", 0, y - reach), "vss": ("m1", 0, ring_y)}
+
+
+BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the VCO core, or one of its blocks on its own.")
+    parser.add_argument("--block", choices=sorted(BLOCKS), help="draw this block alone, with its ports labelled")
+    parser.add_argument("--out", default="build/layout/vco_core.gds")
+    arguments = parser.parse_args()
+    folder = os.path.dirname(os.path.abspath(arguments.out))
+    drawing = Drawing(os.path.join(folder, "devices"))
+
+    # generate the devices
+    print("layout: generating device cells with Magic", flush=True)
+    drawing.generate([(key, generator, parameters) for key, (generator, parameters) in DEVICES.items()])
+
+    # draw one block with its ports
+    if arguments.block:
+        cell, ports = BLOCKS[arguments.block](drawing)
+        for name, (layer, x, y) in ports.items():
+            drawing.label(cell, layer, name, x, y)
+        drawing.layout.write(arguments.out)
+        print(f"layout: wrote {arguments.out}", flush=True)
+        return
+    raise SystemExit("vco_core is not drawn yet")
+
+
+if __name__ == "__main__":
+    main()
