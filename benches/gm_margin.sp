@@ -11,6 +11,11 @@ iac tn tp dc 0 ac 1
 .control
 set num_threads=1
 
+* write the flat netlist, where scripts/pair_gm.py finds the pair by its connections
+* Devices are not named here, because extraction renumbers them and may split fingers.
+listing e > listing.txt
+set altshow
+
 foreach b1 0 1
   foreach b0 0 1
     foreach top 0 1
@@ -19,25 +24,22 @@ foreach b1 0 1
       alterparam vt_end=$top
       reset
 
-      * pair gm at the balanced bias point
+      * write every MOSFET's gm at the balanced bias point
       op
-      let gm = (@m.xdut.xcore.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[gm]) / 2
-      set gm_pair = "$&gm"
+      show m : gm > gm_{$b1}{$b0}_{$top}.txt
 
-      * whole-tank admittance; the pair alone gives -gm/2 of it
+      * find the whole tank's resonance and conductance
+      * f0 and g_total start at zero, so a failed measure reads as no resonance.
       ac lin 701 1.8e9 3.2e9
       let y = 1 / (v(tp) - v(tn))
       let b = imag(y)
       let g = real(y)
+      let f0 = 0
+      let g_total = 0
       meas ac f0 when b=0 rise=1
       meas ac g_total find g at=$&f0
-      let loss = g_total + $gm_pair / 2
-      let margin = ($gm_pair / 2) / loss
-      let f0_ghz = f0 / 1e9
-      let loss_ms = loss * 1e3
-      let gm_ms = $gm_pair * 1e3
-      echo "band $b1$b0, vtune end $top: f0 $&f0_ghz GHz, pair gm $&gm_ms mS, tank loss $&loss_ms mS"
-      echo "margin = $&margin"
+      echo "f0 $&f0" > tank_{$b1}{$b0}_{$top}.txt
+      echo "g_total $&g_total" >> tank_{$b1}{$b0}_{$top}.txt
     end
   end
 end
