@@ -8,10 +8,12 @@ import sys
 
 import numpy as np
 
+import pair_gm
+
 BOLTZMANN = 1.380649e-23
-POINTS = ("low", "mid", "high")
+BANDS = ("11", "10", "01", "00")
+POINTS = ("b11_low", "b11_steep", "b10_steep", "b01_steep", "b00_steep", "b00_high")
 OFFSET_HZ = 1e6
-VTUNE_STEP_V = 0.05
 TAPS = ("vb1", "vb2", "vb3")
 GATES = ("gp1", "gp2", "gp3")
 
@@ -84,7 +86,28 @@ def resonance(path):
     return f0, y0, slope
 
 
-def estimate(directory, point, temp_c):
+def steepest(directory, band):
+    """Return the steepest step of a band's resonance grid as (vtune at its middle, K)."""
+    path = os.path.join(directory, f"pn_grid_{band}.txt")
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: missing")
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if rows.shape[0] < 3 or rows.shape[1] != 3:
+        raise MeasurementError(f"{path}: expected rows of step, vtune and f0")
+    if not np.all(np.isfinite(rows)) or np.any(rows[:, 2] <= 0):
+        raise MeasurementError(f"{path}: a grid point has no resonance")
+    steps = np.diff(rows[:, 1])
+    if np.any(steps <= 0):
+        raise MeasurementError(f"{path}: vtune does not rise along the grid")
+    slopes = np.diff(rows[:, 2]) / steps
+    k = int(np.argmax(slopes))
+    return (rows[k, 1] + rows[k + 1, 1]) / 2, slopes[k]
+
+
+def estimate(directory, point, temp_c, mosfets):
     """Leeson and FM terms at one tuning point, in linear units."""
     prefix = os.path.join(directory, f"pn_{point}")
 
@@ -101,12 +124,21 @@ def estimate(directory, point, temp_c):
     density_v = np.interp(f0, noise[:, 0], noise[:, 1])
     current_psd = density_v ** 2 * abs(y0) ** 2
 
-    # take swing, pair gm and FM node densities
-    scalars = read_scalars(prefix + ".txt", ("vpp", "gm") + tuple("sv_" + n for n in TAPS + GATES))
+    # take swing, vtune step and FM node densities
+    names = ("vtune", "dv", "vpp") + tuple("sv_" + n for n in TAPS + GATES)
+    scalars = read_scalars(prefix + ".txt", names)
     amplitude = scalars["vpp"] / 2
     if amplitude <= 0:
         raise MeasurementError(f"{prefix}.txt: no swing")
-    loss = y0.real + scalars["gm"] / 2
+    if scalars["dv"] <= 0:
+        raise MeasurementError(f"{prefix}.txt: vtune step not positive")
+
+    # remove the pair's own -gm/2 from the tank's conductance
+    try:
+        gm, _ = pair_gm.pair_gm(mosfets, pair_gm.read_show(os.path.join(directory, f"gm_{point}.txt")))
+    except pair_gm.MeasurementError as error:
+        raise MeasurementError(str(error)) from None
+    loss = y0.real + gm / 2
     if loss <= 0:
         raise MeasurementError(f"{prefix}.txt: tank loss not positive ({loss:.4g} S)")
 
@@ -120,7 +152,7 @@ def estimate(directory, point, temp_c):
     # derive KVCO from resonances either side of the point
     f_minus = resonance(prefix + "_acm.txt")[0]
     f_plus = resonance(prefix + "_acp.txt")[0]
-    kvco = (f_plus - f_minus) / VTUNE_STEP_V
+    kvco = (f_plus - f_minus) / scalars["dv"]
 
     # add the FM term: taps move both sides, gate resistors one side each
     tap_psd = max(scalars["sv_" + n] ** 2 for n in TAPS)
@@ -129,7 +161,7 @@ def estimate(directory, point, temp_c):
     fm_taps = kvco ** 2 * tap_psd / (2 * OFFSET_HZ ** 2)
 
     return {
-        "f0": f0, "vppd": scalars["vpp"], "factor": factor, "q_loaded": q_loaded,
+        "vtune": scalars["vtune"], "f0": f0, "vppd": scalars["vpp"], "factor": factor, "q_loaded": q_loaded,
         "kvco": kvco, "leeson": leeson, "fm": fm, "fm_taps": fm_taps,
         "total": leeson + fm,
     }
@@ -152,7 +184,27 @@ def main(argv=None):
         return 2
 
     try:
-        results = {point: estimate(args.dir, point, temp) for point in POINTS}
+        # find the pair in the simulated netlist
+        try:
+            mosfets = pair_gm.read_listing(os.path.join(args.dir, "listing.txt"))
+        except pair_gm.MeasurementError as error:
+            raise MeasurementError(str(error)) from None
+
+        # estimate every point
+        results = {}
+        for point in POINTS:
+            print(f"pn.py: estimating {point}")
+            results[point] = estimate(args.dir, point, temp, mosfets)
+
+        # check that each band was taken at its steepest step
+        # The bench picks the step from rounded text, so a near tie may fall either way.
+        for band in BANDS:
+            vtune, slope = steepest(args.dir, band)
+            taken = results[f"b{band}_steep"]
+            print(f"band {band}: steepest grid step {slope / 1e6:.1f} MHz/V at vtune {vtune:.3f} V")
+            if abs(taken["vtune"] - vtune) > 1e-3 and taken["kvco"] < 0.99 * slope:
+                raise MeasurementError(f"band {band}: evaluated at {taken['vtune']:.3f} V, "
+                                       f"but the steepest step is at {vtune:.3f} V")
     except MeasurementError as error:
         print(f"pn.py: {error}", file=sys.stderr)
         return 1
@@ -161,7 +213,8 @@ def main(argv=None):
     print("Phase noise at 1 MHz, Leeson estimate with the FM term of the IP's own bias noise;")
     print("the loop filter's noise is the PLL's and is left out.")
     for point, r in results.items():
-        print(f"point {point}: f0 {r['f0'] / 1e9:.4f} GHz, swing {r['vppd']:.3f} Vppd, F {r['factor']:.2f}, "
+        print(f"point {point}, vtune {r['vtune']:.3f} V: f0 {r['f0'] / 1e9:.4f} GHz, "
+              f"swing {r['vppd']:.3f} Vppd, F {r['factor']:.2f}, "
               f"QL {r['q_loaded']:.2f}, K {r['kvco'] / 1e6:.0f} MHz/V, Leeson {dbc(r['leeson']):.1f}, "
               f"FM {dbc(r['fm']):.1f} (taps {dbc(r['fm_taps']):.1f}), total {dbc(r['total']):.1f} dBc/Hz")
     worst = max(results.values(), key=lambda r: r["total"])
