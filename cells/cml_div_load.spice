@@ -1,14 +1,11 @@
 * CML divider input stage
 
-* This is the input pair of a CML divide-by-two with its tail and loads, as the
-* follower outputs see it. It runs from its own supply (vdiv), so its current is
-* not counted in the IP's power.
 .subckt cml_div_load inp inn vdiv vss
 
 * coupling capacitors
 * The follower outputs sit near 0.88 V at slow, cold and 1.62 V, too low for a DC-coupled
 * pair to leave its tail any headroom, so the pair is AC-coupled with its own gate bias.
-* About 130 fF each, near ten times the pair's gate capacitance, keeps 90% of the swing.
+* About 130 fF each, near ten times the pair's gate capacitance, keeps 92% of the swing.
 xccp inp gp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xccn inn gn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
@@ -22,7 +19,9 @@ xrbp gp vbg vss sky130_fd_pr__res_high_po w=0.69 l=20
 xrbn gn vbg vss sky130_fd_pr__res_high_po w=0.69 l=20
 
 * input pair
-* 0.2 mA a side at balance; bodies on the tail in an isolated p-well
+* This is the input pair of a CML divide-by-two with its tail and loads, as the followers
+* see it. It runs from its own supply (vdiv), so its current is not counted in the IP's power.
+* 0.2 mA a side at balance, bodies on the tail in an isolated p-well
 xmip outn gp tail tail sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmin outp gn tail tail sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
