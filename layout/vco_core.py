@@ -24,6 +24,7 @@ LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71,
 
 # cut size, spacing, and enclosure below and above, um
 CUTS = {
+    ("tap", "li"): ("licon", 0.17, 0.17, 0.12, 0.08),
     ("li", "m1"): ("mcon", 0.17, 0.19, 0.0, 0.06),
     ("m1", "m2"): ("via1", 0.15, 0.17, 0.085, 0.085),
     ("m2", "m3"): ("via2", 0.20, 0.20, 0.085, 0.065),
@@ -38,6 +39,8 @@ DEVICES = {
     "band_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 9.3, "l": 9.3}),
     "band_switch": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.15, "nf": 6}),
     "band_block": ("sky130_fd_pr__res_high_po_0p35", {"l": 30}),
+    "pair_group": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.18, "nf": 6, "guard": 0}),
+    "pair_dummy": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.18, "nf": 2, "guard": 0}),
 }
 
 
@@ -238,7 +241,82 @@ def draw_band_unit(d):
                   "bias": ("m1", 0, y - reach), "vss": ("m1", 0, ring_y)}
 
 
-BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit}
+def draw_vco_pair(d):
+    """ABBA over BAAB with end dummies and a tap ring; A is xm1 (drain tp), B is xm2 (drain tn)."""
+    group, dummy = d.devices["pair_group"], d.devices["pair_dummy"]
+    cell = d.layout.create_cell("vco_pair")
+    pitch, row_y, riser = 4.3, 3.6, (16.0, 24.0)
+    strips = d.channels("pair_group")
+    end = 1.5 * pitch + 2.0
+    dummy_x = end + 0.2 + max(b.right for b in d.shapes_of(dummy, "m1"))
+    dummy_diff = max(b.right for b in d.shapes_of(dummy, "diff"))
+    x_in, y_in = dummy_x + dummy_diff + 0.4, row_y + 3.5
+
+    # Both rows share one bus order (tp on top, tail, tn below), so the array is
+    # point-symmetric about its centre, the one symmetry that swaps A and B.
+    for y, order in ((row_y, "ABBA"), (-row_y, "BAAB")):
+        for index, name in enumerate(order):
+            x = (index - 1.5) * pitch
+            d.place(cell, group, x, y)
+
+            # tie drains to their bus
+            low, high = (1.3, 2.3) if name == "A" else (-2.3, -1.3)
+            for strip in strips[1::2]:
+                d.cuts(cell, "m1", "m2", x + strip - 0.16, y + low, x + strip + 0.16, y + high)
+            d.cuts(cell, "m2", "m3", x + strips[1] - 0.16, y + low, x + strips[-2] + 0.16, y + high)
+
+            # tie sources to the tail bus
+            for strip in strips[0::2]:
+                d.cuts(cell, "m1", "m2", x + strip - 0.16, y - 0.5, x + strip + 0.16, y + 0.5)
+            d.cuts(cell, "m2", "m3", x + strips[0] - 0.16, y - 0.5, x + strips[-1] + 0.16, y + 0.5)
+
+            # join gate bars, then drop them on the other drain's bus
+            bus_side = -1 if name == "A" else 1
+            for side in (1, -1):
+                reach = 3.2 if side == bus_side else 2.89
+                d.box(cell, "m1", x - 2.0, y + side * 2.66, x + 2.0, y + side * reach)
+                d.box(cell, "m1", x + side * 1.76, y - 2.89, x + side * 2.0, y + 2.89)
+            d.cuts(cell, "m1", "m2", x - 1.8, y + bus_side * 2.66, x + 1.8, y + bus_side * 3.2)
+            d.cuts(cell, "m2", "m3", x - 1.8, y + bus_side * 2.66, x + 1.8, y + bus_side * 3.2)
+
+        # tie dummies to the ring
+        for side in (1, -1):
+            d.place(cell, dummy, side * dummy_x, y)
+            d.box(cell, "m1", side * (end + 0.2), y - 2.89, side * (x_in + 0.5), y + 2.89)
+        d.box(cell, "nsdm", -dummy_x - dummy_diff - 0.125, y - 2.625, dummy_x + dummy_diff + 0.125, y + 2.625)
+
+        # run row buses out to risers
+        d.box(cell, "m3", -riser[1], y + 1.3, end, y + 3.2)
+        d.box(cell, "m3", -end, y - 3.2, riser[1], y - 1.3)
+        d.box(cell, "m3", -end, y - 0.5, end, y + 0.5)
+        d.cuts(cell, "m3", "m4", -riser[1], y + 1.3, -riser[0], y + 3.2)
+        d.cuts(cell, "m3", "m4", riser[0], y - 3.2, riser[1], y - 1.3)
+        d.cuts(cell, "m3", "m4", -2.0, y - 0.5, 2.0, y + 0.5)
+
+    # draw the substrate ring
+    for x1, y1, x2, y2 in ((-x_in - 0.5, y_in, x_in + 0.5, y_in + 0.5),
+                           (-x_in - 0.5, -y_in - 0.5, x_in + 0.5, -y_in),
+                           (-x_in - 0.5, -y_in, -x_in, y_in),
+                           (x_in, -y_in, x_in + 0.5, y_in)):
+        d.cuts(cell, "tap", "li", x1, y1, x2, y2)
+        d.cuts(cell, "li", "m1", x1, y1, x2, y2)
+        d.box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+
+    # risers up to the top edge
+    top, bottom = y_in + 1.5, -y_in - 3.0
+    d.box(cell, "m4", -riser[1], -row_y - 3.2, -riser[0], top)
+    d.box(cell, "m4", riser[0], -row_y - 3.2, riser[1], top)
+
+    # The tail spine runs on past the top row's tp bus to the ring, so that it
+    # crosses and fringes the tp and tn buses alike.
+    d.box(cell, "m4", -2.0, bottom, 2.0, y_in + 0.5)
+    d.box(cell, "m4", -6.0, bottom, 6.0, -y_in - 0.5)
+    middle = sum(riser) / 2
+    return cell, {"tp": ("m4", -middle, top - 0.5), "tn": ("m4", middle, top - 0.5),
+                  "tail": ("m4", 0, bottom + 0.5), "vss": ("m1", -x_in - 0.25, 0)}
+
+
+BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit, "vco_pair": draw_vco_pair}
 
 
 def main():
