@@ -33,6 +33,10 @@ CUTS = {
 }
 STACK = ["li", "m1", "m2", "m3", "m4", "m5"]
 
+# capacitor columns under the tank rails, centred at x = -COLUMN (tp) and +COLUMN (tn)
+COLUMN = 20.0
+RAIL_INNER, RAIL_OUTER = 1.0, 34.0
+
 # device cells, each made once by Magic's generator; MOSFET w is one finger's width
 DEVICES = {
     "fixed_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 12.9, "l": 12.9}),
@@ -184,7 +188,7 @@ def draw_c_fixed(d):
     cap = d.devices["fixed_cap"]
     half = cap.dbbox().width() / 2
     cell = d.layout.create_cell("c_fixed")
-    x = half + 1.2
+    x = COLUMN
 
     # place the halves, bottom plate strips toward the axis
     d.place(cell, cap, -x, 0)
@@ -216,7 +220,7 @@ def draw_band_unit(d):
     d.join_gates(cell, "band_switch", 0, 0, gate_x)
 
     # series capacitors with their bottom plates facing the switch
-    x = switch_box.right + 0.6 + cap_box.width() / 2
+    x = COLUMN
     d.place(cell, cap, -x, 0)
     d.place(cell, cap, x, 0, mirror=True, rotate=180)
     edge = x - cap_box.width() / 2
@@ -316,6 +320,54 @@ def draw_vco_pair(d):
                   "tail": ("m4", 0, bottom + 0.5), "vss": ("m1", -x_in - 0.25, 0)}
 
 
+# Core
+def stack_down(d, top, blocks, y, gap):
+    """Place blocks one below another from y down, centred on the axis; return their origins."""
+    origins = []
+    for cell in blocks:
+        box = cell.dbbox()
+        y -= box.top
+        d.place(top, cell, 0, y)
+        origins.append(y)
+        y += box.bottom - gap
+    return origins, y
+
+
+def tap_rails(d, top, rails):
+    """Tie every capacitor top plate and riser under a rail up to it through via4."""
+    plates = (db.Region(top.begin_shapes_rec(d.layer("m4"))) & db.Region(top.begin_shapes_rec(d.layer("capm"))))
+    for rail in rails:
+        under = plates & db.Region(db.Box(grid(rail.left), grid(rail.bottom), grid(rail.right), grid(rail.top)))
+        # Keep the via4 arrays a micron inside each plate. Drawn to the plate's edge they
+        # tripped Magic's capacitor contact rule (via3.1 + 2 * via3.4) in three places.
+        for polygon in under.merged().sized(-1000).each():
+            box = polygon.bbox()
+            d.cuts(top, "m4", "m5", box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)
+        d.box(top, "m5", rail.left, rail.bottom, rail.right, rail.top)
+
+
+def draw_core(d):
+    """Stack the tank's slices under two metal 5 rails and tie the rest in beside them."""
+    top = d.layout.create_cell("vco_core")
+    fixed, _ = draw_c_fixed(d)
+    unit, _ = draw_band_unit(d)
+    pair, pair_ports = draw_vco_pair(d)
+
+    # stack the slices from the feed down
+    slices = [fixed, unit, unit, unit, pair]
+    origins, bottom = stack_down(d, top, slices, -2.0, 2.0)
+
+    # rails from the feed to the pair's risers
+    pair_top = origins[-1] + pair.dbbox().top
+    rails = [db.DBox(-RAIL_OUTER, pair_top - 2.0, -RAIL_INNER, 0.0), db.DBox(RAIL_INNER, pair_top - 2.0, RAIL_OUTER, 0.0)]
+    tap_rails(d, top, rails)
+    for name, rail in (("tp", rails[0]), ("tn", rails[1])):
+        _, x, _ = pair_ports[name]
+        d.cuts(top, "m4", "m5", x - 4.0, pair_top - 2.0, x + 4.0, pair_top)
+        d.label(top, "m5", name, rail.center().x, -1.0)
+    return top
+
+
 BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit, "vco_pair": draw_vco_pair}
 
 
@@ -339,7 +391,10 @@ def main():
         drawing.layout.write(arguments.out)
         print(f"layout: wrote {arguments.out}", flush=True)
         return
-    raise SystemExit("vco_core is not drawn yet")
+    # draw the core
+    draw_core(drawing)
+    drawing.layout.write(arguments.out)
+    print(f"layout: wrote {arguments.out}", flush=True)
 
 
 if __name__ == "__main__":
