@@ -208,7 +208,7 @@ def draw_c_fixed(d):
 
 
 def draw_band_unit(d):
-    """Switch on the axis, series capacitors mirrored either side, blocking resistors below."""
+    """Switch on the axis, series capacitors mirrored either side, blocking resistors under them."""
     switch, block, cap = d.devices["band_switch"], d.devices["band_block"], d.devices["band_cap"]
     cell = d.layout.create_cell("band_unit")
     switch_box, block_box, cap_box = switch.dbbox(), block.dbbox(), cap.dbbox()
@@ -229,20 +229,22 @@ def draw_band_unit(d):
     d.cuts(cell, "m2", "m3", -1.45, 1.2, -1.05, 1.8)
     d.cuts(cell, "m2", "m3", 1.05, -1.8, 1.45, -1.2)
 
-    # blocking resistors below, their far ends joined as the bias node
-    y = switch_box.bottom - 0.7 - block_box.height() / 2
+    # blocking resistors lying under the capacitors, their inner ends joined as the bias node
     reach = block_box.height() / 2 - 1.855
-    for side, level in ((-1.2, 1.8), (1.2, -1.2)):
-        d.place(cell, block, side, y)
-        d.stack(cell, "m1", "m3", side - 0.2, y + reach - 0.6, side + 0.2, y + reach + 0.6)
-        d.box(cell, "m3", side - 0.2, y + reach, side + 0.2, level)
-    d.box(cell, "m1", -1.325, y - reach - 0.4, 1.325, y - reach + 0.4)
+    y = min(switch_box.bottom, cap_box.bottom) - 0.6 - block_box.width() / 2
+    for side in (-1, 1):
+        middle = side * (reach + 2.5)
+        outer = middle + side * reach
+        d.place(cell, block, middle, y, rotate=90)
+        d.stack(cell, "m1", "m3", outer - 0.5, y - 0.3, outer + 0.5, y + 0.3)
+        d.box(cell, "m3", outer - side * 0.5, y - 0.3, side * (x - 4.0), cap_box.bottom + 0.8)
+    d.box(cell, "m1", -3.0, y - 0.3, 3.0, y + 0.3)
 
     # substrate tie on the switch's ring
     ring_y = switch_box.bottom + 0.21
     d.cuts(cell, "li", "m1", -0.145, ring_y - 0.145, 0.145, ring_y + 0.145)
     return cell, {"tp": ("m4", -x - 1, 0), "tn": ("m4", x + 1, 0), "gate": ("m1", gate_x, 0),
-                  "bias": ("m1", 0, y - reach), "vss": ("m1", 0, ring_y)}
+                  "bias": ("m1", 0, y), "vss": ("m1", 0, ring_y)}
 
 
 def draw_vco_pair(d):
