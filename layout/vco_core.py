@@ -45,6 +45,20 @@ DEVICES = {
     "band_block": ("sky130_fd_pr__res_high_po_0p35", {"l": 30}),
     "pair_group": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.18, "nf": 6, "guard": 0}),
     "pair_dummy": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.18, "nf": 2, "guard": 0}),
+    "enable_switch": ("sky130_fd_pr__pfet_01v8", {"w": 5, "l": 0.15, "nf": 4}),
+    "enable_p": ("sky130_fd_pr__pfet_01v8", {"w": 1, "l": 0.15, "nf": 1}),
+    "string_res": ("sky130_fd_pr__res_high_po_1p41", {"l": 7.68}),
+    "offset_res": ("sky130_fd_pr__res_high_po_5p73", {"l": 3.19}),
+    "foot_res": ("sky130_fd_pr__res_high_po_1p41", {"l": 18.31}),
+    "tap_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 11.2, "l": 11.2}),
+    "input_n": ("sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15, "nf": 1}),
+    "input_p": ("sky130_fd_pr__pfet_01v8", {"w": 0.84, "l": 0.15, "nf": 1}),
+    "driver_n1": ("sky130_fd_pr__nfet_01v8", {"w": 1, "l": 0.15, "nf": 1}),
+    "driver_n2": ("sky130_fd_pr__nfet_01v8", {"w": 2, "l": 0.15, "nf": 1}),
+    "gate0_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 1}),
+    "gate1_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 2}),
+    "bias0_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 8}),
+    "bias1_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 16}),
 }
 
 
@@ -147,12 +161,12 @@ class Drawing:
     # generated MOSFETs
     def channels(self, key):
         """Return the x centres of a generated MOSFET's source and drain strips, left to right."""
-        strips = [b for b in self.shapes_of(self.devices[key], "m1") if b.height() > 1.0]
+        strips = [b for b in self.shapes_of(self.devices[key], "m1") if b.height() > b.width()]
         return sorted(b.center().x for b in strips)
 
     def gate_pads(self, key):
         """Return the centres of a generated MOSFET's gate contacts, as (x, y)."""
-        pads = [b for b in self.shapes_of(self.devices[key], "m1") if b.height() < 1.0]
+        pads = [b for b in self.shapes_of(self.devices[key], "m1") if b.height() < b.width()]
         return sorted((b.center().x, b.center().y) for b in pads)
 
     def join_channels(self, cell, key, x, y, even_y, odd_y):
@@ -177,6 +191,47 @@ class Drawing:
                          x + max(side, row[-1][0] + 0.145), y + level + 0.115)
         levels = [p[1] for p in pads]
         self.box(cell, "m1", x + side - 0.075, y + min(levels) - 0.115, x + side + 0.075, y + max(levels) + 0.115)
+
+
+    def place_mosfet(self, cell, key, left, y, rail, reach, drain_x=None):
+        """Place a MOSFET by its left edge, tie it to a rail, run gate and drain to y = reach; return their x."""
+        device = self.devices[key]
+        box = device.dbbox()
+        x = left - box.left
+        self.place(cell, device, x, y)
+        toward_rail = 1 if rail > y else -1
+
+        # run the joined gates to reach
+        side = box.left + 0.245
+        self.join_gates(cell, key, x, y, side)
+        near = min(p[1] for p in self.gate_pads(key)) if toward_rail > 0 else max(p[1] for p in self.gate_pads(key))
+        self.box(cell, "m1", x + side - 0.075, y + near, x + side + 0.075, reach)
+
+        # tie the sources to the rail
+        strips = self.channels(key)
+        if len(strips) == 2:
+            ring_side = min((b for b in self.shapes_of(device, "tap") if b.height() > b.width()), key=lambda b: b.left)
+            self.box(cell, "li", x + ring_side.left, y - 0.085, x + strips[0] + 0.085, y + 0.085)
+            drain, level = x + strips[1], 0.0
+            self.cuts(cell, "m1", "m2", drain - 0.16, y - 0.16, drain + 0.16, y + 0.16)
+        else:
+            height = min(b.height() for b in self.shapes_of(device, "m1") if b.height() > b.width())
+            level = -toward_rail * min(1.5, height / 2 - 0.5)
+            xs = self.join_channels(cell, key, x, y, -level, level)
+            self.box(cell, "m2", xs[0] - 0.16, y - level, xs[-1] + 0.16, rail)
+            drain = xs[1]
+
+        # run the drain to reach
+        drain_x = drain if drain_x is None else drain_x
+        self.box(cell, "m2", min(drain, drain_x) - 0.16, y + level - 0.16, max(drain, drain_x) + 0.16, y + level + 0.16)
+        self.box(cell, "m2", drain_x - 0.16, y + level, drain_x + 0.16, reach)
+
+        # tie the ring's rail side to the rail
+        ring = max(self.shapes_of(device, "tap"), key=lambda b: toward_rail * b.center().y)
+        middle = y + ring.center().y
+        self.cuts(cell, "li", "m1", x + ring.left, middle - 0.145, x + ring.right, middle + 0.145)
+        self.box(cell, "m1", x + ring.left, middle, x + ring.right, rail)
+        return x + side, drain_x
 
 
 # Blocks
@@ -322,6 +377,162 @@ def draw_vco_pair(d):
                   "tail": ("m4", 0, bottom + 0.5), "vss": ("m1", -x_in - 0.25, 0)}
 
 
+def draw_var_bias(d):
+    """Resistor string under the enable switch, tap capacitors stacked on the right."""
+    cell = d.layout.create_cell("var_bias")
+    keys = ["string_res", "string_res", "offset_res", "foot_res"]
+    cap, cap_box = d.devices["tap_cap"], d.devices["tap_cap"].dbbox()
+    gap, pitch = 0.6, 12.6
+
+    # stand the string on the vss rail
+    # Keep xr32 and xr21 side by side in one orientation, so that the two equal segments match.
+    resistors, left = [], 1.0
+    for key in keys:
+        box = d.devices[key].dbbox()
+        x = left - box.left
+        d.place(cell, d.devices[key], x, -box.bottom)
+        pads = sorted(b.center().y - box.bottom for b in d.shapes_of(d.devices[key], "m1"))
+        resistors.append((x, pads[0], pads[-1], left, left + box.width()))
+        left += box.width() + gap
+
+    # stack the tap capacitors on one bottom plate
+    cap_x = left + 0.4 - cap_box.left
+    centres = [1.0 - cap_box.bottom + index * pitch for index in range(4)]
+    for y in centres:
+        d.place(cell, cap, cap_x, y)
+    right = cap_x + cap_box.right
+    d.box(cell, "m3", cap_x + cap_box.left, -1.6, right, centres[-1] + cap_box.top)
+
+    # join the taps with Zs on metal 3
+    taps = {}
+    for index, name in enumerate(["vb2", "vb1", "vboff"]):
+        x1, bottom, _, _, edge = resistors[index]
+        x2, _, top, start, _ = resistors[index + 1]
+        level = centres[2 - index]
+        column = (edge + start) / 2
+        d.stack(cell, "m1", "m3", x1 - 0.5, bottom - 0.5, x1 + 0.5, bottom + 0.5)
+        d.stack(cell, "m1", "m3", x2 - 0.5, top - 0.5, x2 + 0.5, top + 0.5)
+        d.box(cell, "m3", x1 - 0.5, bottom - 0.5, column + 0.3, bottom + 0.5)
+        d.box(cell, "m3", column - 0.3, bottom - 0.5, column + 0.3, max(top, level) + 0.5)
+        d.box(cell, "m3", column - 0.3, top - 0.5, x2 + 0.5, top + 0.5)
+        d.cuts(cell, "m3", "m4", column - 0.3, level - 0.4, column + 0.3, level + 0.4)
+        taps[name] = level
+
+    # tie the foot to the vss rail
+    x, bottom = resistors[-1][0], resistors[-1][1]
+    d.box(cell, "m1", x - 0.6, 0.0, x + 0.6, bottom)
+
+    # place the switch over xr32 and the inverter beside it
+    # The switch's drain bar, 1.5 um below its centre, sits at vb3's capacitor level.
+    switch, small_p, small_n = (d.devices[key].dbbox() for key in ("enable_switch", "enable_p", "input_n"))
+    x32, top32 = resistors[0][0], resistors[0][2]
+    top = centres[3] + 1.5 + switch.top
+    switch_left = x32 - d.channels("enable_switch")[1] + switch.left
+    inverter_left = switch_left + switch.width() + 1.0
+    tracks = [top - switch.height() - 0.8, top - switch.height() - 1.6]
+    n_top = tracks[-1] - 0.8
+    n_bottom = n_top - small_n.height()
+    switch_gate, switch_drain = d.place_mosfet(cell, "enable_switch", switch_left, top - switch.top,
+                                               top + 0.3, tracks[-1] - 0.2, x32)
+    d.cuts(cell, "m1", "m2", x32 - 0.5, top32 - 0.5, x32 + 0.5, top32 + 0.5)
+    d.box(cell, "m2", x32 - 0.16, top32, x32 + 0.16, tracks[-1])
+    inverter_gate, inverter_drain = d.place_mosfet(cell, "enable_p", inverter_left, top - small_p.top,
+                                                   top + 0.3, n_top + 0.2)
+    d.place_mosfet(cell, "input_n", inverter_left, n_bottom - small_n.bottom, n_bottom - 0.3,
+                   tracks[0] + 0.2, inverter_drain)
+    d.box(cell, "nwell", switch_left, top - switch.height(), inverter_left + small_p.width(), top)
+
+    # tie the switch drain to the vb3 line
+    drain_level = top - switch.top - 1.5
+    d.stack(cell, "m2", "m4", switch_drain - 0.16, drain_level - 0.3, switch_drain + 0.8, drain_level + 0.3)
+    taps["vb3"] = drain_level
+
+    # route en and en_b
+    d.stack(cell, "m1", "m3", inverter_gate - 0.2, tracks[1] - 0.2, inverter_gate + 0.2, tracks[1] + 0.2)
+    d.box(cell, "m3", 0.0, tracks[1] - 0.2, inverter_gate + 0.2, tracks[1] + 0.2)
+    d.stack(cell, "m1", "m3", switch_gate - 0.2, tracks[0] - 0.2, switch_gate + 0.2, tracks[0] + 0.2)
+    d.cuts(cell, "m2", "m3", inverter_drain - 0.2, tracks[0] - 0.2, inverter_drain + 0.2, tracks[0] + 0.2)
+    d.box(cell, "m3", switch_gate - 0.2, tracks[0] - 0.2, inverter_drain + 0.2, tracks[0] + 0.2)
+
+    # carry the inverter's vss down
+    drop = inverter_left + small_n.width() + 0.6
+    d.cuts(cell, "m1", "m2", inverter_left, n_bottom - 0.9, drop + 0.4, n_bottom - 0.3)
+    d.box(cell, "m2", drop - 0.2, 0.0, drop + 0.4, n_bottom - 0.3)
+
+    # run the taps out on metal 4
+    for name, level in taps.items():
+        d.box(cell, "m4", 0.0, level - 0.4, cap_x + cap_box.left + 1.5, level + 0.4)
+        d.cuts(cell, "m3", "m4", 0.0, level - 0.4, 0.8, level + 0.4)
+
+    # draw the supply rails
+    d.stack(cell, "li", "m3", 0.0, -1.6, right, 0.355)
+    d.cuts(cell, "m1", "m2", 0.0, top, inverter_left + small_p.width() + 0.5, top + 1.2)
+    ports = {name: ("m3", 0.4, level) for name, level in taps.items()}
+    ports.update({"en": ("m3", 0.4, tracks[1]), "vdd": ("m2", 1.0, top + 0.6), "vss": ("m2", 1.0, -0.6)})
+    return cell, ports
+
+
+def draw_band_drivers(d):
+    """Six inverter columns, bias pfets on their own vboff well at the left, tracks between rows."""
+    cell = d.layout.create_cell("band_drivers")
+    columns = [("bias0_p", "driver_n1"), ("bias1_p", "driver_n2"), ("gate0_p", "driver_n1"),
+               ("gate1_p", "driver_n2"), ("input_p", "input_n"), ("input_p", "input_n")]
+    p_boxes = [d.devices[p].dbbox() for p, _ in columns]
+    n_boxes = [d.devices[n].dbbox() for _, n in columns]
+
+    # set the rows and tracks
+    n_top = max(b.height() for b in n_boxes)
+    tracks = [n_top + 0.7 + 0.8 * index for index in range(4)]
+    p_bottom = tracks[-1] + 0.7
+    top = p_bottom + max(b.height() for b in p_boxes)
+
+    # place the inverter columns
+    # The extra micron before column 2 keeps the vboff well 2 um from the vdd well.
+    gates, drains, lefts, left = [], [], [], 1.0
+    for index, (p_key, n_key) in enumerate(columns):
+        if index == 2:
+            left += 1.0
+        p_box, n_box = p_boxes[index], n_boxes[index]
+        gate, drain = d.place_mosfet(cell, p_key, left, top - p_box.top, top + 0.3, n_top + 0.2)
+        d.place_mosfet(cell, n_key, left, -n_box.bottom, -0.3, p_bottom - 0.2, drain)
+        gates.append(gate)
+        drains.append(drain)
+        lefts.append(left)
+        left += max(p_box.width(), n_box.width()) + 1.0
+    right = left
+
+    # merge each group's wells
+    for first, last in ((0, 1), (2, 5)):
+        low = min(top - p_boxes[index].height() for index in range(first, last + 1))
+        d.box(cell, "nwell", lefts[first], low, lefts[last] + p_boxes[last].width(), top)
+
+    # route the tracks, two nets apiece
+    nets = [(0, "bias0", 0.0, [("drain", 0)]), (0, "nb0", None, [("gate", 2), ("drain", 4)]),
+            (1, "bias1", 0.0, [("drain", 1)]), (1, "nb1", None, [("gate", 3), ("drain", 5)]),
+            (2, "g0", 0.0, [("gate", 0), ("drain", 2)]), (2, "band0", right, [("gate", 4)]),
+            (3, "g1", 0.0, [("gate", 1), ("drain", 3)]), (3, "band1", right, [("gate", 5)])]
+    ports = {}
+    for track, name, edge, taps in nets:
+        y = tracks[track]
+        xs = [] if edge is None else [edge]
+        for kind, index in taps:
+            x = gates[index] if kind == "gate" else drains[index]
+            lower = "m1" if kind == "gate" else "m2"
+            d.stack(cell, lower, "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            xs += [x - 0.2, x + 0.2]
+        d.box(cell, "m3", min(xs), y - 0.2, max(xs), y + 0.2)
+        if edge is not None:
+            ports[name] = ("m3", edge + (0.2 if edge == 0.0 else -0.2), y)
+
+    # draw the supply rails
+    split = lefts[2] - 1.0
+    d.cuts(cell, "m1", "m2", 0.0, top, split - 0.5, top + 1.2)
+    d.cuts(cell, "m1", "m2", split + 0.5, top, right, top + 1.2)
+    d.cuts(cell, "m1", "m2", 0.0, -1.2, right, 0.0)
+    ports.update({"vboff": ("m2", 1.0, top + 0.6), "vdd": ("m2", right - 1.0, top + 0.6), "vss": ("m2", 1.0, -0.6)})
+    return cell, ports
+
+
 # Core
 def stack_down(d, top, blocks, y, gap):
     """Place blocks one below another from y down, centred on the axis; return their origins."""
@@ -370,7 +581,8 @@ def draw_core(d):
     return top
 
 
-BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit, "vco_pair": draw_vco_pair}
+BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit, "vco_pair": draw_vco_pair,
+          "var_bias": draw_var_bias, "band_drivers": draw_band_drivers}
 
 
 def main():
