@@ -37,6 +37,9 @@ STACK = ["li", "m1", "m2", "m3", "m4", "m5"]
 COLUMN = 20.0
 RAIL_INNER, RAIL_OUTER = 1.0, 34.0
 
+# right edge of the varactor slices' metal 2 tracks, clear of the tn rail
+TRACK_END = RAIL_OUTER + 2.0
+
 # device cells, each made once by Magic's generator; MOSFET w is one finger's width
 DEVICES = {
     "fixed_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 12.2, "l": 12.2}),
@@ -50,6 +53,13 @@ DEVICES = {
     "string_res": ("sky130_fd_pr__res_high_po_1p41", {"l": 7.68}),
     "offset_res": ("sky130_fd_pr__res_high_po_5p73", {"l": 3.19}),
     "foot_res": ("sky130_fd_pr__res_high_po_1p41", {"l": 18.31}),
+    "varactor_cap1": ("sky130_fd_pr__cap_mim_m3_1", {"w": 19, "l": 19}),
+    "varactor_cap2": ("sky130_fd_pr__cap_mim_m3_1", {"w": 19.5, "l": 19.5}),
+    "varactor_cap3": ("sky130_fd_pr__cap_mim_m3_1", {"w": 21.35, "l": 21.35}),
+    "varactor_fet1": ("sky130_fd_pr__nfet_01v8", {"w": 4.75, "l": 0.5, "nf": 8}),
+    "varactor_fet2": ("sky130_fd_pr__nfet_01v8", {"w": 5, "l": 0.5, "nf": 8}),
+    "varactor_fet3": ("sky130_fd_pr__nfet_01v8", {"w": 6, "l": 0.5, "nf": 8}),
+    "varactor_bias": ("sky130_fd_pr__res_high_po_0p69", {"l": 20}),
     "tap_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 11.2, "l": 11.2}),
     "input_n": ("sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15, "nf": 1}),
     "input_p": ("sky130_fd_pr__pfet_01v8", {"w": 0.84, "l": 0.15, "nf": 1}),
@@ -300,6 +310,62 @@ def draw_band_unit(d):
     d.cuts(cell, "li", "m1", -0.145, ring_y - 0.145, 0.145, ring_y + 0.145)
     return cell, {"tp": ("m4", -x - 1, 0), "tn": ("m4", x + 1, 0), "gate": ("m1", gate_x, 0),
                   "bias": ("m1", 0, y), "vss": ("m1", 0, ring_y)}
+
+
+def draw_varactor_slice(d, segment):
+    """Coupling capacitors in the columns, varactors sharing a ring side on the axis, bias resistors under them."""
+    key = f"varactor_fet{segment}"
+    cap, fet, bias = d.devices[f"varactor_cap{segment}"], d.devices[key], d.devices["varactor_bias"]
+    cell = d.layout.create_cell(f"varactor_slice{segment}")
+    cap_box, fet_box, bias_box = cap.dbbox(), fet.dbbox(), bias.dbbox()
+    x = COLUMN
+    edge = x - cap_box.width() / 2
+
+    # coupling capacitors with their bottom plate strips facing the axis
+    d.place(cell, cap, -x, 0)
+    d.place(cell, cap, x, 0, mirror=True, rotate=180)
+
+    # varactors level with the plates' bottom, one ring side shared on the axis
+    ring_x = max(b.center().x for b in d.shapes_of(fet, "tap") if b.height() > b.width())
+    fet_y = cap_box.bottom - fet_box.bottom
+    for side in (-1, 1):
+        fet_x = side * ring_x
+        d.place(cell, fet, fet_x, fet_y, mirror=side > 0, rotate=180 if side > 0 else 0)
+        d.join_channels(cell, key, fet_x, fet_y, 0.0, 0.0)
+
+        # join the gates on the outer side and lift them to the bottom plate
+        outer = fet_x + side * fet_box.right
+        d.join_gates(cell, key, fet_x, fet_y, side * (fet_box.right - 0.245))
+        d.stack(cell, "m1", "m3", outer + side * 0.55, fet_y - 0.3, outer - side * 0.32, fet_y + 0.3)
+        d.box(cell, "m3", side * (edge + 0.5), fet_y - 0.3, outer, fet_y + 0.3)
+
+    # bias resistors lying under the capacitors, their inner ends joined as vbk
+    reach = bias_box.height() / 2 - 1.855
+    y = cap_box.bottom - 0.6 - bias_box.width() / 2
+    for side in (-1, 1):
+        middle = side * (reach + 2.5)
+        outer = middle + side * reach
+        d.place(cell, bias, middle, y, rotate=90)
+        d.stack(cell, "m1", "m3", outer - 0.5, y - 0.3, outer + 0.5, y + 0.3)
+        d.box(cell, "m3", outer - 0.5, y - 0.3, outer + 0.5, cap_box.bottom + 0.8)
+    d.box(cell, "m1", -3.0, y - 1.0, 3.0, y + 0.3)
+    d.cuts(cell, "m1", "m2", -3.0, y - 1.0, 3.0, y - 0.5)
+
+    # run vtune down the axis to its track
+    d.box(cell, "m2", -0.6, fet_y - 0.3, 0.6, fet_y + 0.3)
+    d.box(cell, "m2", -0.3, y + 0.5, 0.3, fet_y)
+
+    # Both tracks start below the left plate's outer edge, so that the two halves
+    # see the same metal 2 beside and under them.
+    far = x + cap_box.width() / 2
+    d.box(cell, "m2", -far, y + 0.5, TRACK_END, y + 1.0)
+    d.box(cell, "m2", -far, y - 1.0, TRACK_END, y - 0.5)
+
+    # substrate tie on the shared ring
+    ring_y = fet_y + fet_box.bottom + 0.21
+    d.cuts(cell, "li", "m1", -0.145, ring_y - 0.145, 0.145, ring_y + 0.145)
+    return cell, {"tp": ("m4", -x, 0), "tn": ("m4", x, 0), "vtune": ("m2", TRACK_END - 0.3, y + 0.75),
+                  "vbk": ("m2", TRACK_END - 0.3, y - 0.75), "vss": ("m1", 0, ring_y)}
 
 
 def draw_vco_pair(d):
@@ -559,15 +625,44 @@ def tap_rails(d, top, rails):
         d.box(top, "m5", rail.left, rail.bottom, rail.right, rail.top)
 
 
+def draw_varactor(d):
+    """The three varactor slices stacked as in the core, under their own rails."""
+    top = d.layout.create_cell("vco_varactor")
+    slices = [draw_varactor_slice(d, segment) for segment in (1, 2, 3)]
+    origins, bottom = stack_down(d, top, [cell for cell, _ in slices], -2.0, 2.0)
+    rails = [db.DBox(-RAIL_OUTER, bottom + 2.0, -RAIL_INNER, 0.0), db.DBox(RAIL_INNER, bottom + 2.0, RAIL_OUTER, 0.0)]
+    tap_rails(d, top, rails)
+    ports = {"tp": ("m5", rails[0].center().x, -1.0), "tn": ("m5", rails[1].center().x, -1.0)}
+
+    # join the vtune tracks on metal 3 beyond the right edge
+    # Keep the riser 10 um clear of the slices. At 3 um it fringed the tn plates and
+    # left the lower slices' gate nodes 0.2 fF apart.
+    join = TRACK_END + 10.0
+    levels = []
+    for segment, ((_, slice_ports), origin) in enumerate(zip(slices, origins), 1):
+        _, _, vtune_y = slice_ports["vtune"]
+        _, bias_x, bias_y = slice_ports["vbk"]
+        levels.append(origin + vtune_y)
+        d.box(top, "m2", TRACK_END, levels[-1] - 0.25, join, levels[-1] + 0.25)
+        d.cuts(top, "m2", "m3", join - 1.0, levels[-1] - 0.25, join, levels[-1] + 0.25)
+        ports[f"vb{segment}"] = ("m2", bias_x, origin + bias_y)
+    d.box(top, "m3", join - 1.0, min(levels) - 0.25, join, max(levels) + 0.25)
+    ports["vtune"] = ("m3", join - 0.5, levels[0])
+    _, vss_x, vss_y = slices[0][1]["vss"]
+    ports["vss"] = ("m1", vss_x, origins[0] + vss_y)
+    return top, ports
+
+
 def draw_core(d):
     """Stack the tank's slices under two metal 5 rails and tie the rest in beside them."""
     top = d.layout.create_cell("vco_core")
     fixed, _ = draw_c_fixed(d)
+    varactors = [draw_varactor_slice(d, segment)[0] for segment in (1, 2, 3)]
     unit, _ = draw_band_unit(d)
     pair, pair_ports = draw_vco_pair(d)
 
     # stack the slices from the feed down
-    slices = [fixed, unit, unit, unit, pair]
+    slices = [fixed, *varactors, unit, unit, unit, pair]
     origins, bottom = stack_down(d, top, slices, -2.0, 2.0)
 
     # rails from the feed to the pair's risers
@@ -582,7 +677,7 @@ def draw_core(d):
 
 
 BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit, "vco_pair": draw_vco_pair,
-          "var_bias": draw_var_bias, "band_drivers": draw_band_drivers}
+          "var_bias": draw_var_bias, "band_drivers": draw_band_drivers, "varactor": draw_varactor}
 
 
 def main():
