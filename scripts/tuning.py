@@ -206,6 +206,9 @@ def main():
         print(f"bands {upper} and {lower}: overlap {overlap:.1f} % of the wider band", flush=True)
 
     # report the figures
+    for code in BANDS:
+        print(f"kvco_min_{code}_mhz_v = {bands[code][0].min() / 1e6:.3f}")
+        print(f"kvco_max_{code}_mhz_v = {bands[code][0].max() / 1e6:.3f}")
     all_slopes = np.concatenate([bands[code][0] for code in BANDS])
     print(f"f_low_ghz = {min(bands[code][1] for code in BANDS) / 1e9:.5f}")
     print(f"f_high_ghz = {max(bands[code][2] for code in BANDS) / 1e9:.5f}")

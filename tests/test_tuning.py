@@ -63,6 +63,31 @@ def test_known_chirp(order_a):
         assert ends[band] == pytest.approx((low, high), abs=1e-3), band
 
 
+def test_slopes_per_band(order_a):
+    code, figures, stdout, stderr = run_tuning("--dir", order_a, "--vdd", str(VDD))
+    assert code == 0, stderr
+    for band, slope in (("00", 150), ("01", 120), ("10", 100), ("11", 80)):
+        assert figures[f"kvco_min_{band}_mhz_v"] == pytest.approx(slope, rel=0.01), band
+        assert figures[f"kvco_max_{band}_mhz_v"] == pytest.approx(slope, rel=0.01), band
+
+
+def test_curved_bands_in_both_orders(traces):
+    # Band 01 steepens toward the top and band 10 flattens, so their least slopes
+    # sit at opposite ends. A window's fit of a parabola returns the slope at its middle.
+    def curved(low_ghz, slope_mhz_v, bend_mhz_v2):
+        return lambda v: low_ghz * 1e9 + (slope_mhz_v * (v - 0.2) + bend_mhz_v2 * (v - 0.2) ** 2) * 1e6
+    bands = dict(ORDER_A, **{"01": curved(2.40, 40, 50), "10": curved(2.32, 200, -60)})
+    folder = traces("curved", VDD, bands)
+    code, figures, stdout, stderr = run_tuning("--dir", folder, "--vdd", str(VDD))
+    assert code == 0, stderr
+    assert figures["kvco_min_01_mhz_v"] == pytest.approx(40 + 2 * 50 * 0.025, rel=0.02)
+    assert figures["kvco_max_01_mhz_v"] == pytest.approx(40 + 2 * 50 * 1.375, rel=0.02)
+    assert figures["kvco_min_10_mhz_v"] == pytest.approx(200 - 2 * 60 * 1.375, rel=0.02)
+    assert figures["kvco_max_10_mhz_v"] == pytest.approx(200 - 2 * 60 * 0.025, rel=0.02)
+    assert figures["kvco_min_mhz_v"] == pytest.approx(figures["kvco_min_10_mhz_v"])
+    assert figures["kvco_max_mhz_v"] == pytest.approx(figures["kvco_max_10_mhz_v"])
+
+
 def test_worst_in_the_other_order(traces):
     folder = traces("order_b", VDD, ORDER_B)
     code, figures, stdout, stderr = run_tuning("--dir", folder, "--vdd", str(VDD))
@@ -72,6 +97,8 @@ def test_worst_in_the_other_order(traces):
     assert figures["overlap_pct"] == pytest.approx(100 * 0.04 / 0.14, abs=0.3)
     assert figures["kvco_max_mhz_v"] == pytest.approx(150, rel=0.01)
     assert figures["kvco_min_mhz_v"] == pytest.approx(80, rel=0.01)
+    assert figures["kvco_max_11_mhz_v"] == pytest.approx(150, rel=0.01)
+    assert figures["kvco_min_00_mhz_v"] == pytest.approx(80, rel=0.01)
 
 
 def test_flat_band_with_noise_does_not_fall(traces):
