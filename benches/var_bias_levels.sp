@@ -4,7 +4,7 @@
 vsup vdd 0 {vdd}
 
 * enable pin
-* en is high until 200 ns, then low for long enough that the taps charge to vdd
+* en is high until 200 ns, then low for long enough that the taps discharge to vss
 * and only leakage is left.
 ven en_src 0 pwl(0 0 1n 0 1.1n {vlogic} 200n {vlogic} 200.1n 0)
 ren en_src en 1k

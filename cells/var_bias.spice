@@ -2,34 +2,42 @@
 
 .subckt var_bias en vb1 vb2 vb3 vboff vdd vss
 
-* resistor string
-* 9 kohm in all, 200 uA at 1.8 V, taps 1.77, 1.36, 1.05 and 0.95 V
-* vb3 sits just below vdd, because the body effect pushes the top segment's
-* transition toward the top of vtune and it needs every millivolt of gate bias.
-xrtop vdd vb3 vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xr32 vb3 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=7.69
-xr2off vb2 vboff vss sky130_fd_pr__res_high_po w=1.41 l=5.52
-xroff1 vboff vb1 vss sky130_fd_pr__res_high_po w=2.85 l=3.13
-xr1 vb1 foot vss sky130_fd_pr__res_high_po w=1.41 l=18.97
-
 * enable switch
-* 10 um drops about 20 mV at 200 uA, small beside the 0.95 V tap
-xmen foot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+* The switch sits at the top of the string, so while en is low every tap and every
+* varactor gate rests at vss rather than at vdd, and nothing is stressed at the en edge.
+* 20 um drops about 15 mV at 200 uA.
+xmen vb3 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=22.9 ps=27.48
+
+* enable inverter
+xmin en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmip en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* resistor string
+* 9 kohm in all, 200 uA at 1.8 V, taps 1.78, 1.37, 0.95 and 0.90 V
+* vb3 is the top of the string, just below vdd, because the body effect pushes the top segment's
+* transition toward the top of vtune and it needs every millivolt of gate bias.
+* vboff is half of vdd, so the off switch's nodes stay below 1.95 V against its
+* grounded gate at the fast corner's swing and above vss at its troughs.
+xr32 vb3 vb2 vss sky130_fd_pr__res_high_po w=1.41 l=7.68
+xr21 vb2 vb1 vss sky130_fd_pr__res_high_po w=1.41 l=7.68
+xr1off vb1 vboff vss sky130_fd_pr__res_high_po w=5.73 l=3.19
+xroff vboff vss vss sky130_fd_pr__res_high_po w=1.41 l=18.31
 
 * tap bypass
-* 2 pF each
-xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xcboff vboff vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* 0.25 pF each. The bypass only has to hold the taps against the tank's common-mode
+* ripple, so it is kept small for the taps to settle within a few nanoseconds of en.
+xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcboff vboff vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * estimated wire loads
-* Estimates until drawn: 3 fF on each tap and on foot, 2 fF on en.
+* Estimates until drawn: 3 fF on each tap, 2 fF on en and en_b.
 cwvb1 vb1 vss 3f
 cwvb2 vb2 vss 3f
 cwvb3 vb3 vss 3f
 cwvboff vboff vss 3f
-cwfoot foot vss 3f
 cwen en vss 2f
+cwenb en_b vss 2f
 
 .ends var_bias

@@ -1,4 +1,4 @@
-* Resistor tail with enable
+* Resistor tail with delayed enable
 
 .subckt vco_tail tail en vdd vss
 * tail resistor, two 640 ohm legs, about 320 ohm for 4.0 mA at typical
@@ -9,10 +9,51 @@ xr2 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=10.3
 * enable switch, about 10 ohm on
 xsw sw en_buf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
-* enable buffer
-xi1n en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xi1p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* sized for a 100 ps edge into the switch gate
-xi2n en_buf en_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xi2p en_buf en_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* enable inverters
+xi1n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi1p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n en_d en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2p en_d en_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start delay
+* The tail waits about 40 ns after en, so the varactor gates (10 kohm against about
+* 1 pF) have settled from vss before the swing grows. The delay is made of the same
+* res_high_po and cap_mim_m3_1, so it tracks the gates over the corners.
+* 100 kohm and 0.67 pF
+xrd en_d dly vss sky130_fd_pr__res_high_po w=0.35 l=107
+xcd dly vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+* The capacitor is emptied at once when en falls, so a short low pulse still gets the full delay.
+xrst dly en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* delay detector
+* long channels keep the crowbar current small while dly ramps through the threshold
+xd1n dly_n dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1p dly_n dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2n ready dly_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2p ready dly_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate of en and ready
+* en itself turns the tail off without delay, so the swing is gone before the taps fall.
+xgna gate_n en mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnb mid ready vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpa gate_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgpb gate_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switch driver
+* The switch turns on within 100 ps but off through 50 kohm, about 5 ns against its gate.
+* A hard stop of the tail current kicks the tank's common mode up through the inductor
+* and overstresses the varactors, the buffer and the switch's own drain.
+xi3n pull gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3p en_buf gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xroff en_buf pull vss sky130_fd_pr__res_high_po w=0.35 l=55
+
+* estimated wire loads
+* Estimates until drawn: 5 fF on the long dly route, 2 fF on each other gate net.
+cwdly dly vss 5f
+cwen en vss 2f
+cwenn en_n vss 2f
+cwend en_d vss 2f
+cwready ready vss 2f
+cwgate gate_n vss 2f
+cwbuf en_buf vss 2f
 .ends vco_tail
