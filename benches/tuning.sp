@@ -1,6 +1,8 @@
 * Tuning curves of the four bands
 
-.param bit0=0 bit1=0 ts=20p pins_set=0
+* The pins stand at their levels from t = 0, so the varactor gates start at their taps.
+* From an en edge, the gates' charge would pull vtune through its 10 kohm for about 300 ns.
+.param bit0=0 bit1=0 ts=20p pins_set=1
 .param vt_low=0.2 vt_high={vdd-0.2}
 .include fixture.inc
 
