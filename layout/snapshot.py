@@ -14,12 +14,15 @@ def main():
     parser = argparse.ArgumentParser(description="Write a PNG of a GDS with the kit's layer colours.")
     parser.add_argument("gds")
     parser.add_argument("png")
+    parser.add_argument("--cell", help="top cell to show (default: the file's name)")
     parser.add_argument("--width", type=int, default=900)
     arguments = parser.parse_args()
 
     # load the layout with the kit's colours
     view = lay.LayoutView()
-    view.load_layout(arguments.gds)
+    index = view.load_layout(arguments.gds)
+    cell = arguments.cell or os.path.splitext(os.path.basename(arguments.gds))[0]
+    view.cellview(index).set_cell_name(cell)
     view.load_layer_props(PROPERTIES)
     view.max_hier()
     view.zoom_fit()

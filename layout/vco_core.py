@@ -653,16 +653,29 @@ def draw_varactor(d):
     return top, ports
 
 
+def wire(d, cell, layer, points, half=0.2):
+    """Draw a Manhattan path through the points, half its width either side."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        d.box(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def drop(d, cell, lower, upper, x, y):
+    """Connect two metals at one point."""
+    d.stack(cell, lower, upper, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
 def draw_core(d):
-    """Stack the tank's slices under two metal 5 rails and tie the rest in beside them."""
+    """Stack the tank's slices under two metal 5 rails and tie the bias and drivers in beside them."""
     top = d.layout.create_cell("vco_core")
     fixed, _ = draw_c_fixed(d)
-    varactors = [draw_varactor_slice(d, segment)[0] for segment in (1, 2, 3)]
-    unit, _ = draw_band_unit(d)
+    varactors = [draw_varactor_slice(d, segment) for segment in (1, 2, 3)]
+    unit, unit_ports = draw_band_unit(d)
     pair, pair_ports = draw_vco_pair(d)
+    bias, bias_ports = draw_var_bias(d)
+    drivers, driver_ports = draw_band_drivers(d)
 
     # stack the slices from the feed down
-    slices = [fixed, *varactors, unit, unit, unit, pair]
+    slices = [fixed, *(cell for cell, _ in varactors), unit, unit, unit, pair]
     origins, bottom = stack_down(d, top, slices, -2.0, 2.0)
 
     # rails from the feed to the pair's risers
@@ -673,8 +686,102 @@ def draw_core(d):
         _, x, _ = pair_ports[name]
         d.cuts(top, "m4", "m5", x - 4.0, pair_top - 2.0, x + 4.0, pair_top)
         d.label(top, "m5", name, rail.center().x, -1.0)
-    return top
 
+    # side channel risers on metal 3, then the bias string and the drivers beside them
+    riser = {"vdd": 36.0, "vss": 37.0, "vb1": 38.5, "vb2": 39.5, "vb3": 40.5, "vtune": 44.0, "en": 46.5, "vboff": 47.5,
+             "g0": 38.5, "g1": 39.5, "bias0": 40.5, "bias1": 41.5}
+    side = 49.0
+    bias_y = origins[1] + varactors[0][0].dbbox().top - bias.dbbox().top
+    d.place(top, bias, side, bias_y)
+    unit_tops = [origins[index] + unit.dbbox().top for index in (4, 5, 6)]
+    drivers_y = unit_tops[0] - drivers.dbbox().top - 3.0
+    d.place(top, drivers, side, drivers_y)
+
+    def port(ports, name, x, y):
+        layer, px, py = ports[name]
+        return layer, x + px, y + py
+
+    # varactor bias taps and vtune
+    for segment, (cell, ports) in enumerate(varactors, 1):
+        y0 = origins[segment]
+        for name, net in (("vbk", f"vb{segment}"), ("vtune", "vtune")):
+            _, x, y = port(ports, name, 0, y0)
+            wire(d, top, "m2", [(x, y), (riser[net], y)])
+            drop(d, top, "m2", "m3", riser[net], y)
+            if net != "vtune":
+                _, bx, by = port(bias_ports, net, side, bias_y)
+                wire(d, top, "m3", [(riser[net], y), (riser[net], by)])
+                drop(d, top, "m2", "m3", riser[net], by)
+                wire(d, top, "m2", [(riser[net], by), (bx, by)])
+                drop(d, top, "m2", "m3", bx, by)
+    vtune_top = origins[1] + varactors[0][1]["vtune"][2]
+
+    # band unit gates and bias nodes
+    gate_layer, gate_x, _ = unit_ports["gate"]
+    _, _, bias_level = unit_ports["bias"]
+    for index, bit in zip((4, 5, 6), (0, 1, 1)):
+        y0 = origins[index]
+        for net, x, y, stub in ((f"g{bit}", gate_x, y0 - 4.1, y0 - 2.8), (f"bias{bit}", 0.0, y0 + bias_level - 1.6, y0 + bias_level)):
+            wire(d, top, "m1" if net.startswith("g") else "m2", [(x, stub), (x, y)], 0.1 if net.startswith("g") else 0.2)
+            drop(d, top, "m1", "m2", x, stub if net.startswith("bias") else y)
+            wire(d, top, "m2", [(x, y), (riser[net], y)])
+            drop(d, top, "m2", "m3", riser[net], y)
+            _, dx, dy = port(driver_ports, net, side, drivers_y)
+            wire(d, top, "m3", [(riser[net], y), (riser[net], dy)])
+            drop(d, top, "m2", "m3", riser[net], dy)
+            wire(d, top, "m2", [(riser[net], dy), (dx, dy)])
+            drop(d, top, "m2", "m3", dx, dy)
+
+    # vboff from the string to the drivers' bias inverters
+    _, vx, vy = port(bias_ports, "vboff", side, bias_y)
+    _, rx, ry = port(driver_ports, "vboff", side, drivers_y)
+    wire(d, top, "m3", [(vx, vy), (riser["vboff"], vy), (riser["vboff"], ry)])
+    drop(d, top, "m2", "m3", riser["vboff"], ry)
+    wire(d, top, "m2", [(riser["vboff"], ry), (rx, ry)])
+
+    # supply spine
+    _, sx, sy = port(bias_ports, "vdd", side, bias_y)
+    _, tx, ty = port(driver_ports, "vdd", side, drivers_y)
+    wire(d, top, "m2", [(sx, sy), (riser["vdd"], sy)])
+    drop(d, top, "m2", "m3", riser["vdd"], sy)
+    low = drivers_y + drivers.dbbox().bottom - 1.5
+    d.stack(top, "m2", "m4", tx - 0.3, ty - 0.3, tx + 0.3, ty + 0.3)
+    wire(d, top, "m4", [(tx, ty), (tx, low)], 0.3)
+    d.stack(top, "m2", "m4", tx - 0.3, low - 0.3, tx + 0.3, low + 0.3)
+    wire(d, top, "m2", [(tx, low), (riser["vdd"], low)])
+    drop(d, top, "m2", "m3", riser["vdd"], low)
+    wire(d, top, "m3", [(riser["vdd"], sy), (riser["vdd"], low)])
+
+    # ground spine, tied to every block's ring or rail
+    ties = [(origins[segment] + ports["vss"][2], ports["vss"][1]) for segment, (_, ports) in enumerate(varactors, 1)]
+    ties += [(origins[index] + unit_ports["vss"][2], unit_ports["vss"][1]) for index in (4, 5, 6)]
+    ties.append((origins[7] + pair_ports["vss"][2], -pair_ports["vss"][1]))
+    for y, x in ties:
+        wire(d, top, "m1", [(x, y), (riser["vss"], y)], 0.145)
+        drop(d, top, "m1", "m3", riser["vss"], y)
+    rails_y = []
+    for ports, x0, y0 in ((bias_ports, side, bias_y), (driver_ports, side, drivers_y)):
+        _, x, y = port(ports, "vss", x0, y0)
+        wire(d, top, "m2", [(riser["vss"], y), (x, y)])
+        drop(d, top, "m2", "m3", riser["vss"], y)
+        rails_y.append(y)
+    wire(d, top, "m3", [(riser["vss"], max(rails_y + [y for y, _ in ties])), (riser["vss"], bottom)])
+
+    # enable and vtune risers down to the bottom edge
+    _, ex, ey = port(bias_ports, "en", side, bias_y)
+    wire(d, top, "m3", [(ex, ey), (riser["en"], ey), (riser["en"], bottom)])
+    wire(d, top, "m3", [(riser["vtune"], vtune_top), (riser["vtune"], bottom)])
+
+    # label the ports
+    for name in ("band0", "band1"):
+        layer, x, y = port(driver_ports, name, side, drivers_y)
+        d.label(top, layer, name, x, y)
+    d.label(top, "m3", "vtune", riser["vtune"], bottom + 0.5)
+    d.label(top, "m3", "en", riser["en"], bottom + 0.5)
+    d.label(top, "m3", "vdd", riser["vdd"], low)
+    layer, x, y = port(driver_ports, "vss", side, drivers_y)
+    d.label(top, layer, "vss", x, y)
+    return top
 
 BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit, "vco_pair": draw_vco_pair,
           "var_bias": draw_var_bias, "band_drivers": draw_band_drivers, "varactor": draw_varactor}
