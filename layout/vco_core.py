@@ -69,7 +69,23 @@ DEVICES = {
     "gate1_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 2}),
     "bias0_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 8}),
     "bias1_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 16}),
+    "tail_res": ("sky130_fd_pr__res_high_po_5p73", {"l": 10.3}),
+    "tail_switch": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.15, "nf": 8}),
+    "delay_res": ("sky130_fd_pr__res_high_po_0p35", {"l": 17.835}),
+    "delay_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 18.3, "l": 18.3}),
+    "pull_res": ("sky130_fd_pr__res_high_po_0p35", {"l": 13.75}),
+    "logic_n": ("sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 0.15, "nf": 1}),
+    "logic_p": ("sky130_fd_pr__pfet_01v8", {"w": 1, "l": 0.15, "nf": 1}),
+    "slow_n": ("sky130_fd_pr__nfet_01v8", {"w": 0.42, "l": 1, "nf": 1}),
+    "slow_p": ("sky130_fd_pr__pfet_01v8", {"w": 0.42, "l": 1, "nf": 1}),
+    "nand_n": ("sky130_fd_pr__nfet_01v8", {"w": 2, "l": 0.15, "nf": 1}),
+    "nand_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 1}),
+    "buffer_n": ("sky130_fd_pr__nfet_01v8", {"w": 1, "l": 0.15, "nf": 1}),
+    "buffer_p": ("sky130_fd_pr__pfet_01v8", {"w": 4, "l": 0.15, "nf": 2}),
 }
+
+# series pieces of the tail's long resistors (xrd 107 um, xroff 55 um)
+DELAY_PIECES, PULL_PIECES = 6, 4
 
 
 def grid(value):
@@ -113,7 +129,11 @@ class Drawing:
         for key, _, _ in requests:
             if key not in names:
                 raise RuntimeError(f"Magic made no cell for {key}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-            self.layout.read(os.path.join(self.folder, f"{key}.gds"))
+
+            # Read each cell once. Magic names a cell by its parameters, so keys with equal
+            # parameters share it, and a second read would double its shapes.
+            if self.layout.cell(names[key]) is None:
+                self.layout.read(os.path.join(self.folder, f"{key}.gds"))
             self.devices[key] = self.layout.cell(names[key])
 
     def shapes_of(self, cell, name):
@@ -599,6 +619,221 @@ def draw_band_drivers(d):
     return cell, ports
 
 
+def resistor_rows(d, cell, key, count, right, bottom, pitch):
+    """Lay a resistor's pieces as rows joined end to end; return their x, row centres and pad span."""
+    device = d.devices[key]
+    box = device.dbbox()
+    pad = max(d.shapes_of(device, "m1"), key=lambda b: b.center().y)
+    x = right - box.top
+    rows = [bottom + box.right + index * pitch for index in range(count)]
+    for y in rows:
+        d.place(cell, device, x, y, rotate=90)
+
+    # join alternate ends, the first pair on the left
+    for index in range(count - 1):
+        side = -1 if index % 2 == 0 else 1
+        d.box(cell, "m1", x + side * pad.bottom, rows[index] - 0.125, x + side * pad.top, rows[index + 1] + 0.125)
+
+    # tie the rings' left ends together
+    ring = max(d.shapes_of(device, "tap"), key=lambda b: b.center().y)
+    tie = x - ring.center().y
+    d.cuts(cell, "li", "m1", tie - 0.145, rows[0] - ring.right, tie + 0.145, rows[-1] + ring.right)
+    return x, rows, (pad.bottom, pad.top), tie
+
+
+def draw_vco_tail(d):
+    """Tail legs and switch on the axis, delay network on the left, enable logic on the right."""
+    cell = d.layout.create_cell("vco_tail")
+    edge, rail_top, base, spine = 35.0, 2.0, 2.6, 7.9
+
+    # draw the vss rail over a substrate tap
+    d.cuts(cell, "m1", "m2", -edge, 0.0, edge, rail_top)
+    d.cuts(cell, "tap", "li", -edge + 0.5, 0.6, edge - 0.5, 1.4)
+    d.cuts(cell, "li", "m1", -edge + 0.5, 0.6, edge - 0.5, 1.4)
+    d.box(cell, "psdm", -edge + 0.375, 0.475, edge - 0.375, 1.525)
+
+    # place the switch on the rail
+    switch = d.devices["tail_switch"]
+    box = switch.dbbox()
+    middle = base - box.bottom
+    d.place(cell, switch, 0, middle)
+    reach = max(b.top for b in d.shapes_of(switch, "m1") if b.height() > b.width())
+    bar = middle + box.top + 0.4
+
+    # strap every strip on metal 2, drains up to the sw bar and sources down to the rail
+    # The two metals run in parallel along each finger, since up to 6 mA flows here.
+    for index, x in enumerate(d.channels("tail_switch")):
+        d.cuts(cell, "m1", "m2", x - 0.16, middle - reach, x + 0.16, middle + reach)
+        if index % 2:
+            d.box(cell, "m2", x - 0.16, middle - reach, x + 0.16, bar + 0.5)
+        else:
+            d.box(cell, "m2", x - 0.16, 0.5, x + 0.16, middle + reach)
+
+    # join the gates on the right, with a contact for en_buf
+    side = box.right - 0.245
+    d.join_gates(cell, "tail_switch", 0, middle, side)
+    gate_x = side + 0.6
+    d.box(cell, "m1", side - 0.075, middle - 0.3, gate_x + 0.3, middle + 0.3)
+    d.stack(cell, "m1", "m3", gate_x - 0.3, middle - 0.3, gate_x + 0.3, middle + 0.3)
+
+    # tie the switch ring to the rail
+    ring = min(d.shapes_of(switch, "tap"), key=lambda b: b.center().y)
+    level = middle + ring.center().y
+    d.cuts(cell, "li", "m1", ring.left, level - 0.145, ring.right, level + 0.145)
+    d.box(cell, "m1", ring.left, rail_top - 0.5, ring.right, level)
+
+    # place the two legs side by side over the switch
+    leg = d.devices["tail_res"]
+    leg_box = leg.dbbox()
+    pad = max(d.shapes_of(leg, "m1"), key=lambda b: b.center().y)
+    spread = leg_box.right + 0.2
+    leg_y = bar + 0.1 - leg_box.bottom
+    for sign in (-1, 1):
+        d.place(cell, leg, sign * spread, leg_y)
+
+    # join the lower pads and the drains as sw
+    d.cuts(cell, "m1", "m2", -spread - pad.right, bar, spread + pad.right, leg_y - pad.bottom)
+
+    # lift the upper pads to the tail port on metal 4
+    for sign in (-1, 1):
+        x = sign * spread
+        d.stack(cell, "m1", "m4", x + pad.left, leg_y + pad.bottom, x + pad.right, leg_y + pad.top)
+
+    # tie the legs' rings to spines beside them
+    ring = max(d.shapes_of(leg, "tap"), key=lambda b: b.center().x)
+    ring_x = spread + ring.center().x
+    for sign in (-1, 1):
+        d.cuts(cell, "li", "m1", sign * (ring_x - 0.145), leg_y + ring.bottom + 0.3,
+               sign * (ring_x + 0.145), leg_y + ring.top - 0.3)
+        d.box(cell, "m1", sign * (ring_x - 0.145), leg_y + ring.bottom + 0.3, sign * (spine + 0.6), leg_y + ring.top - 0.3)
+    d.box(cell, "m1", -spine - 0.6, 0.0, -spine, leg_y + ring.top - 0.3)
+
+    # set the logic rows and tracks
+    columns = [("logic_p", "logic_n"), ("logic_p", "logic_n"), (None, "logic_n"), ("slow_p", "slow_n"),
+               ("logic_p", "logic_n"), ("nand_p", "nand_n"), ("nand_p", "nand_n"), ("buffer_p", "buffer_n")]
+    n_top = base + max(d.devices[n].dbbox().height() for _, n in columns)
+    tracks = [n_top + 0.7 + 0.8 * index for index in range(5)]
+    p_bottom = tracks[-1] + 0.7
+    p_top = p_bottom + max(d.devices[p].dbbox().height() for p, _ in columns if p)
+
+    # place the logic columns
+    # Columns 5 and 6 are the NAND, whose series nfets are drawn below the loop.
+    gates, drains, lefts, left = [], [], [], spine + 1.1
+    for index, (p_key, n_key) in enumerate(columns):
+        gate = drain = None
+        if p_key:
+            p_box = d.devices[p_key].dbbox()
+            gate, drain = d.place_mosfet(cell, p_key, left, p_top - p_box.top, p_top + 0.3, n_top + 0.2)
+        if n_key != "nand_n":
+            n_box = d.devices[n_key].dbbox()
+            drain_x = drain + 0.9 if index == 7 else drain
+            gate, n_drain = d.place_mosfet(cell, n_key, left, base - n_box.bottom, rail_top - 0.5,
+                                           p_bottom - 0.2, drain_x)
+            drain = drain if index == 7 else n_drain
+        gates.append(gate)
+        drains.append(drain)
+        lefts.append(left)
+        left += max(d.devices[k].dbbox().width() for k in (p_key, n_key) if k) + 1.0
+    right = left - 1.0
+    pull_x = drains[7] + 0.9
+
+    # draw the NAND's series nfets, ready below en
+    nand = d.devices["nand_n"]
+    nand_box = nand.dbbox()
+    nand_y = base - nand_box.bottom
+    strips = []
+    for index in (5, 6):
+        x = lefts[index] - nand_box.left
+        d.place(cell, nand, x, nand_y)
+        d.join_gates(cell, "nand_n", x, nand_y, nand_box.left + 0.245)
+        pad_y = max(p[1] for p in d.gate_pads("nand_n"))
+        d.box(cell, "m1", gates[index] - 0.075, nand_y + pad_y, gates[index] + 0.075, p_bottom - 0.2)
+        ring = min(d.shapes_of(nand, "tap"), key=lambda b: b.center().y)
+        level = nand_y + ring.center().y
+        d.cuts(cell, "li", "m1", x + ring.left, level - 0.145, x + ring.right, level + 0.145)
+        d.box(cell, "m1", x + ring.left, rail_top - 0.5, x + ring.right, level)
+        strips.append([x + s for s in d.channels("nand_n")])
+    ring_side = min((b for b in d.shapes_of(nand, "tap") if b.height() > b.width()), key=lambda b: b.left)
+    lower, upper = strips
+    d.box(cell, "li", lefts[5] - nand_box.left + ring_side.left, nand_y - 0.085, lower[0] + 0.085, nand_y + 0.085)
+
+    # join mid low and gate_n high, since the strips are too close for vias side by side
+    for x, y in ((lower[1], nand_y - 0.5), (upper[0], nand_y - 0.5), (upper[1], nand_y + 0.5)):
+        d.cuts(cell, "m1", "m2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    d.box(cell, "m2", lower[1] - 0.16, nand_y - 0.66, upper[0] + 0.16, nand_y - 0.34)
+    d.box(cell, "m2", upper[1] - 0.16, nand_y + 0.34, drains[6] + 0.16, nand_y + 0.66)
+    d.box(cell, "m2", drains[6] - 0.16, nand_y + 0.5, drains[6] + 0.16, p_bottom - 0.2)
+
+    # merge the pfet wells and draw the vdd rail
+    d.box(cell, "nwell", lefts[0], p_bottom, right, p_top)
+    d.cuts(cell, "m1", "m2", lefts[0], p_top, edge, p_top + 1.5)
+
+    # lay xrd under the delay capacitor on the left
+    # The capacitor may cover xrd, since its rows use only poly and metal 1 there.
+    delay_x, delay_rows, delay_pad, delay_tie = resistor_rows(d, cell, "delay_res", DELAY_PIECES, -spine - 1.1, base, 2.4)
+    d.box(cell, "m1", delay_tie - 0.145, 0.0, delay_tie + 0.145, delay_rows[0])
+    cap = d.devices["delay_cap"]
+    cap_box = cap.dbbox()
+    cap_x, cap_y = -edge + cap_box.right, base + cap_box.top
+    d.place(cell, cap, cap_x, cap_y, rotate=180)
+    plate = max(d.shapes_of(cap, "m4"), key=lambda b: b.width())
+
+    # tie the capacitor's bottom plate down to the rail
+    d.box(cell, "m3", -edge, 0.0, -edge + 1.5, base + 1.0)
+    d.cuts(cell, "m2", "m3", -edge, 0.0, -edge + 1.5, rail_top)
+
+    # lay xroff over the logic on the right
+    pull_right = pull_x + 1.2
+    _, pull_rows, _, pull_tie = resistor_rows(d, cell, "pull_res", PULL_PIECES, pull_right, p_top + 2.1, 2.4)
+    for y in pull_rows:
+        d.box(cell, "m1", spine, y - 0.15, pull_tie, y + 0.15)
+    d.box(cell, "m1", spine, 0.0, spine + 0.6, pull_rows[-1] + 0.15)
+
+    # route the tracks
+    delay_start = delay_x + sum(delay_pad) / 2 + 0.45
+    delay_end = delay_x + sum(delay_pad) / 2 - 0.45
+    nets = [(0, [("gate", 0), ("gate", 6)], edge),
+            (1, [("drain", 0), ("gate", 1), ("gate", 2)], None),
+            (1, [("drain", 3), ("gate", 4)], None),
+            (1, [("drain", 5), ("drain", 6), ("gate", 7)], None),
+            (2, [("drain", 7)], gate_x - 0.2),
+            (3, [("drain", 1)], delay_start - 0.2),
+            (3, [("drain", 4), ("gate", 5)], None),
+            (4, [("drain", 2), ("gate", 3)], delay_end - 0.2)]
+    for track, taps, end in nets:
+        y = tracks[track]
+        xs = [] if end is None else [end]
+        for kind, index in taps:
+            x = gates[index] if kind == "gate" else drains[index]
+            d.stack(cell, "m1" if kind == "gate" else "m2", "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            xs += [x - 0.2, x + 0.2]
+        d.box(cell, "m3", min(xs), y - 0.2, max(xs), y + 0.2)
+
+    # drop en_buf to the switch gate
+    d.box(cell, "m3", gate_x - 0.2, middle, gate_x + 0.2, tracks[2] + 0.2)
+
+    # run en_d and dly to the ends of xrd, and dly on to the capacitor
+    tab = cap_y
+    d.box(cell, "m3", delay_start - 0.2, delay_rows[0], delay_start + 0.2, tracks[3])
+    d.stack(cell, "m1", "m3", delay_start - 0.25, delay_rows[0] - 0.25, delay_start + 0.25, delay_rows[0] + 0.25)
+    d.box(cell, "m3", delay_end - 0.2, tracks[4], delay_end + 0.2, delay_rows[-1])
+    d.stack(cell, "m1", "m3", delay_end - 0.25, delay_rows[-1] - 0.25, delay_end + 0.25, delay_rows[-1] + 0.25)
+    d.box(cell, "m4", cap_x - plate.left - 1.0, tab - 0.5, delay_end + 0.3, tab + 0.5)
+    d.cuts(cell, "m3", "m4", delay_end - 0.3, tab - 0.5, delay_end + 0.3, tab + 0.5)
+
+    # lift en_buf and pull to the ends of xroff
+    d.cuts(cell, "m2", "m3", pull_x - 0.2, tracks[2] - 0.2, pull_x + 0.2, tracks[2] + 0.2)
+    for x, y in ((drains[7], pull_rows[0]), (pull_x, pull_rows[-1])):
+        d.box(cell, "m3", x - 0.2, tracks[2], x + 0.2, y)
+        d.stack(cell, "m1", "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    # run the tail port up to the top edge
+    top = cell.dbbox().top
+    d.box(cell, "m4", -7.5, leg_y + pad.bottom, 7.5, top)
+    return cell, {"tail": ("m4", 0, top - 0.5), "en": ("m3", edge - 0.3, tracks[0]),
+                  "vdd": ("m2", edge - 0.5, p_top + 0.75), "vss": ("m2", -edge + 0.5, 1.0)}
+
+
 # Core
 def stack_down(d, top, blocks, y, gap):
     """Place blocks one below another from y down, centred on the axis; return their origins."""
@@ -673,13 +908,15 @@ def draw_core(d):
     pair, pair_ports = draw_vco_pair(d)
     bias, bias_ports = draw_var_bias(d)
     drivers, driver_ports = draw_band_drivers(d)
+    tail, tail_ports = draw_vco_tail(d)
 
-    # stack the slices from the feed down
-    slices = [fixed, *(cell for cell, _ in varactors), unit, unit, unit, pair]
+    # stack the slices from the feed down, the tail last
+    slices = [fixed, *(cell for cell, _ in varactors), unit, unit, unit, pair, tail]
     origins, bottom = stack_down(d, top, slices, -2.0, 2.0)
+    d.box(top, "m4", -6.0, origins[8] + tail.dbbox().top - 0.5, 6.0, origins[7] + pair.dbbox().bottom + 0.5)
 
     # rails from the feed to the pair's risers
-    pair_top = origins[-1] + pair.dbbox().top
+    pair_top = origins[7] + pair.dbbox().top
     rails = [db.DBox(-RAIL_OUTER, pair_top - 2.0, -RAIL_INNER, 0.0), db.DBox(RAIL_INNER, pair_top - 2.0, RAIL_OUTER, 0.0)]
     tap_rails(d, top, rails)
     for name, rail in (("tp", rails[0]), ("tn", rails[1])):
@@ -767,6 +1004,18 @@ def draw_core(d):
         rails_y.append(y)
     wire(d, top, "m3", [(riser["vss"], max(rails_y + [y for y, _ in ties])), (riser["vss"], bottom)])
 
+    # tail's enable and supplies
+    _, x, y = port(tail_ports, "en", 0, origins[8])
+    drop(d, top, "m2", "m3", x, y)
+    wire(d, top, "m2", [(x, y), (riser["en"], y)])
+    drop(d, top, "m2", "m3", riser["en"], y)
+    for name in ("vdd", "vss"):
+        _, x, y = port(tail_ports, name, 0, origins[8])
+        wire(d, top, "m2", [(x, y), (riser[name], y)])
+        drop(d, top, "m2", "m3", riser[name], y)
+    tail_vdd = port(tail_ports, "vdd", 0, origins[8])[2]
+    wire(d, top, "m3", [(riser["vdd"], low), (riser["vdd"], tail_vdd)])
+
     # enable and vtune risers down to the bottom edge
     _, ex, ey = port(bias_ports, "en", side, bias_y)
     wire(d, top, "m3", [(ex, ey), (riser["en"], ey), (riser["en"], bottom)])
@@ -783,8 +1032,10 @@ def draw_core(d):
     d.label(top, layer, "vss", x, y)
     return top
 
+
 BLOCKS = {"c_fixed": draw_c_fixed, "band_unit": draw_band_unit, "vco_pair": draw_vco_pair,
-          "var_bias": draw_var_bias, "band_drivers": draw_band_drivers, "varactor": draw_varactor}
+          "var_bias": draw_var_bias, "band_drivers": draw_band_drivers, "varactor": draw_varactor,
+          "vco_tail": draw_vco_tail}
 
 
 def main():
