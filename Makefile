@@ -5,11 +5,12 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL  := tt_027C_1v80
 BENCHES  := tuning startup gm_margin phase_noise power varactor_cv var_bias_levels band_unit_cq out_buf_drive
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all test pytest signoff pending crossings modes clean
+.PHONY: all test pytest signoff pending layout crossings modes clean
 
 # every bench at typical, then the table of results
-all:
+all: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 --out build/typical
 	cat build/typical/spec/table.md
 
@@ -19,7 +20,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: pending
+signoff: pending layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -29,10 +30,27 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
+# the drawn core, its extraction and the netlist with merged fingers that the benches simulate
+layout: build/extracted/vco_core.merged.spice
+
+build/layout/vco_core.gds: layout/vco_core.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: set PYTHON_EXE or KLAYOUT_PYTHON to a Python with klayout" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/vco_core.py --out $@
+
+build/extracted/vco_core.spice: build/layout/vco_core.gds $(wildcard cells/*.spice)
+	signoff extract layout/extract.toml vco_core
+
+build/extracted/vco_core.merged.spice: build/extracted/vco_core.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
+# a small picture of the core for the documents
+doc/vco_core.png: build/layout/vco_core.gds layout/snapshot.py
+	$(KLAYOUT_PYTHON) layout/snapshot.py $< $@ --width 700
+
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSINGS := x_ss_lowrc_n40C_1v62,x_ff_highrc_085C_1v62,x_ff_lowrc_085C_1v62,x_tt_027C_1v62,x_tt_027C_1v98
 CROSSING_BENCHES := varactor_cv var_bias_levels band_unit_cq out_buf_drive gm_margin startup tuning
-crossings:
+crossings: layout
 	mkdir -p build
 	signoff sim runs/records.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --out build/crossings > build/crossings.log 2>&1; echo "exit status $$?" >> build/crossings.log
@@ -43,7 +61,7 @@ crossings:
 
 # start-up on a 1 us supply ramp at both slow corners, outside CI
 MODE_CORNERS := ss_n40C_1v62,ss_085C_1v62
-modes:
+modes: layout
 	mkdir -p build
 	signoff sim runs/records.toml supply_ramp --corner $(MODE_CORNERS) --samples 0 \
 	    --out build/modes > build/modes.log 2>&1; echo "exit status $$?" >> build/modes.log

@@ -1,8 +1,6 @@
 * Haulo bench fixture
 
-* levels above the leaf cells
-.include ../cells/band_bank.spice
-.include ../cells/vco_core.spice
+* level above the cells
 .include ../cells/haulo_vco.spice
 
 * supplies: the divider has its own, so its current is not the IP's

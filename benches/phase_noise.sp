@@ -117,13 +117,13 @@ foreach n 1 2 3 4 5 6
   noise v(xdut.xcore.vb3) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_vb3 $&sv" >> pn_{$point}.txt
-  noise v(xdut.xcore.xvar.gp1) iac lin 1 1e6 1e6
+  noise v(xdut.xcore.xvar_gp1) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_gp1 $&sv" >> pn_{$point}.txt
-  noise v(xdut.xcore.xvar.gp2) iac lin 1 1e6 1e6
+  noise v(xdut.xcore.xvar_gp2) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_gp2 $&sv" >> pn_{$point}.txt
-  noise v(xdut.xcore.xvar.gp3) iac lin 1 1e6 1e6
+  noise v(xdut.xcore.xvar_gp3) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_gp3 $&sv" >> pn_{$point}.txt
 

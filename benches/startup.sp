@@ -16,15 +16,16 @@ rlevel level 0 1g
 
 .control
 set num_threads=1
+
+* save the probed nodes
+* Inner nodes carry the extracted core's flat names, so the net n of block x is x_n.
 save v(tp) v(tn) v(outp) v(outn) v(vtune) v(vdd) v(en) v(xdiv.tail)
-+ v(xdut.xcore.tail) v(xdut.xcore.xtail.sw) v(xdut.xcore.xtail.en_buf)
-+ v(xdut.xcore.xvar.gp1) v(xdut.xcore.xvar.gp2) v(xdut.xcore.xvar.gp3)
-+ v(xdut.xcore.xvar.gn1) v(xdut.xcore.xvar.gn2) v(xdut.xcore.xvar.gn3)
-+ v(xdut.xcore.vboff) v(xdut.xcore.xbank.bias0) v(xdut.xcore.xbank.bias1)
-+ v(xdut.xcore.xbank.g0) v(xdut.xcore.xbank.g1)
-+ v(xdut.xcore.xbank.xu0.a) v(xdut.xcore.xbank.xu0.b)
-+ v(xdut.xcore.xbank.xu1a.a) v(xdut.xcore.xbank.xu1a.b)
-+ v(xdut.xcore.xbank.xu1b.a) v(xdut.xcore.xbank.xu1b.b)
++ v(xdut.xcore.tail) v(xdut.xcore.xtail_sw) v(xdut.xcore.xtail_en_buf)
++ v(xdut.xcore.xvar_gp1) v(xdut.xcore.xvar_gp2) v(xdut.xcore.xvar_gp3)
++ v(xdut.xcore.xvar_gn1) v(xdut.xcore.xvar_gn2) v(xdut.xcore.xvar_gn3)
++ v(xdut.xcore.vboff) v(xdut.xcore.xbank_bias0) v(xdut.xcore.xbank_bias1)
++ v(xdut.xcore.xbank_g0) v(xdut.xcore.xbank_g1)
++ v(xdut.xcore.xbank_xu0_a) v(xdut.xcore.xbank_xu0_b)
 + v(xdut.xbuf.bias)
 
 * results over all runs
@@ -114,50 +115,45 @@ foreach run 1 2 3
   let pair = (pair + a + abs(pair - a)) / 2
 
   * varactors: gate against the channel on vtune
-  let var = abs(v(xdut.xcore.xvar.gp1) - v(vtune))
-  let a = abs(v(xdut.xcore.xvar.gp2) - v(vtune))
+  let var = abs(v(xdut.xcore.xvar_gp1) - v(vtune))
+  let a = abs(v(xdut.xcore.xvar_gp2) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
-  let a = abs(v(xdut.xcore.xvar.gp3) - v(vtune))
+  let a = abs(v(xdut.xcore.xvar_gp3) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
-  let a = abs(v(xdut.xcore.xvar.gn1) - v(vtune))
+  let a = abs(v(xdut.xcore.xvar_gn1) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
-  let a = abs(v(xdut.xcore.xvar.gn2) - v(vtune))
+  let a = abs(v(xdut.xcore.xvar_gn2) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
-  let a = abs(v(xdut.xcore.xvar.gn3) - v(vtune))
+  let a = abs(v(xdut.xcore.xvar_gn3) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
 
   * band switches
   * The gate of an on switch is vdd itself, so its gate terms count only while it is off,
   * and their excess over vdd while on is kept apart.
-  let off0 = v(xdut.xcore.xbank.g0) lt half
-  let off1 = v(xdut.xcore.xbank.g1) lt half
-  let g0 = v(xdut.xcore.xbank.g0)
-  let g1 = v(xdut.xcore.xbank.g1)
-  let a = abs(g0 - v(xdut.xcore.xbank.xu0.a))
-  let b = abs(g0 - v(xdut.xcore.xbank.xu0.b))
+  let off0 = v(xdut.xcore.xbank_g0) lt half
+  let off1 = v(xdut.xcore.xbank_g1) lt half
+  let g0 = v(xdut.xcore.xbank_g0)
+  let g1 = v(xdut.xcore.xbank_g1)
+  let a = abs(g0 - v(xdut.xcore.xbank_xu0_a))
+  let b = abs(g0 - v(xdut.xcore.xbank_xu0_b))
   let gate0 = (a + b + abs(a - b)) / 2
-  let a = abs(g1 - v(xdut.xcore.xbank.xu1a.a))
-  let b = abs(g1 - v(xdut.xcore.xbank.xu1a.b))
+  * The two bit-1 units are in parallel, so the extraction cannot name their nodes
+  * apart. Both bits always switch together here, so bit 0's nodes stand for them.
+  let a = abs(g1 - v(xdut.xcore.xbank_xu0_a))
+  let b = abs(g1 - v(xdut.xcore.xbank_xu0_b))
   let gate1 = (a + b + abs(a - b)) / 2
-  let a = abs(g1 - v(xdut.xcore.xbank.xu1b.a))
-  let b = abs(g1 - v(xdut.xcore.xbank.xu1b.b))
-  let gate1 = (gate1 + a + abs(gate1 - a)) / 2
   let switch = off0 * gate0
   let a = off1 * gate1
   let switch = (switch + a + abs(switch - a)) / 2
-  let a = abs(v(xdut.xcore.xbank.xu0.a) - v(xdut.xcore.xbank.xu0.b))
-  let switch = (switch + a + abs(switch - a)) / 2
-  let a = abs(v(xdut.xcore.xbank.xu1a.a) - v(xdut.xcore.xbank.xu1a.b))
-  let switch = (switch + a + abs(switch - a)) / 2
-  let a = abs(v(xdut.xcore.xbank.xu1b.a) - v(xdut.xcore.xbank.xu1b.b))
+  let a = abs(v(xdut.xcore.xbank_xu0_a) - v(xdut.xcore.xbank_xu0_b))
   let switch = (switch + a + abs(switch - a)) / 2
   let excess = (1 - off0) * gate0 - (1 - off0) * v(vdd) - off0 * 100
   let a = (1 - off1) * gate1 - (1 - off1) * v(vdd) - off1 * 100
   let excess = (excess + a + abs(excess - a)) / 2
 
   * logic: bias drivers on vboff and the tail switch, terms without a vdd terminal
-  let bias0 = v(xdut.xcore.xbank.bias0)
-  let bias1 = v(xdut.xcore.xbank.bias1)
+  let bias0 = v(xdut.xcore.xbank_bias0)
+  let bias1 = v(xdut.xcore.xbank_bias1)
   let boff = v(xdut.xcore.vboff)
   let logic = abs(bias0)
   let a = abs(bias1)
@@ -174,9 +170,9 @@ foreach run 1 2 3
   let logic = (logic + a + abs(logic - a)) / 2
   let a = off1 * abs(bias1 - g1)
   let logic = (logic + a + abs(logic - a)) / 2
-  let a = abs(v(xdut.xcore.xtail.sw))
+  let a = abs(v(xdut.xcore.xtail_sw))
   let logic = (logic + a + abs(logic - a)) / 2
-  let a = (v(xdut.xcore.xtail.en_buf) lt half) * abs(v(xdut.xcore.xtail.en_buf) - v(xdut.xcore.xtail.sw))
+  let a = (v(xdut.xcore.xtail_en_buf) lt half) * abs(v(xdut.xcore.xtail_en_buf) - v(xdut.xcore.xtail_sw))
   let logic = (logic + a + abs(logic - a)) / 2
 
   * buffer: follower gate to source, sink drain

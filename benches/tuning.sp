@@ -6,8 +6,10 @@
 .param vt_low=0.2 vt_high={vdd-0.2}
 .include fixture.inc
 
-* vtune: settle at the low end, ramp over 1 us, hold while the pin catches up
-vvt vtune_src 0 dc {vt_low} pwl(0 {vt_low} 100n {vt_low} 1.1u {vt_high} 1.35u {vt_high})
+* vtune: settle at the low end, ramp over 0.6 us, hold while the pin catches up
+* The start-up's swing shifts the varactor gates' charge and pulls the pin through its
+* 10 kohm, so it is given 250 ns to settle before the ramp.
+vvt vtune_src 0 dc {vt_low} pwl(0 {vt_low} 250n {vt_low} 850n {vt_high} 1.1u {vt_high})
 
 .control
 set num_threads=1
@@ -16,7 +18,7 @@ set wr_vecnames
 save v(tp) v(tn) v(vtune)
 
 * band 00
-tran 20p 1.35u 0 20p
+tran 20p 1.1u 0 20p
 wrdata tune_00.txt v(tp) v(tn) v(vtune)
 destroy all
 
@@ -24,7 +26,7 @@ destroy all
 alterparam bit0=1
 alterparam bit1=0
 reset
-tran 20p 1.35u 0 20p
+tran 20p 1.1u 0 20p
 wrdata tune_01.txt v(tp) v(tn) v(vtune)
 destroy all
 
@@ -32,7 +34,7 @@ destroy all
 alterparam bit0=0
 alterparam bit1=1
 reset
-tran 20p 1.35u 0 20p
+tran 20p 1.1u 0 20p
 wrdata tune_10.txt v(tp) v(tn) v(vtune)
 destroy all
 
@@ -40,7 +42,7 @@ destroy all
 alterparam bit0=1
 alterparam bit1=1
 reset
-tran 20p 1.35u 0 20p
+tran 20p 1.1u 0 20p
 wrdata tune_11.txt v(tp) v(tn) v(vtune)
 .endc
 .end

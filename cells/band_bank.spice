@@ -35,14 +35,4 @@ xmb1p bias1 g1 vboff vboff sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=
 * capacitance and switch width and halves the blocking resistance, so bit 1 has the Q of bit 0.
 xu1a tp tn g1 bias1 vss band_unit
 xu1b tp tn g1 bias1 vss band_unit
-
-* estimated wire loads
-* 1 fF on each driver's internal node and 3 fF on each gate and bias route, estimates
-cwnb0 nb0 vss 1f
-cwnb1 nb1 vss 1f
-cwg0 g0 vss 3f
-cwg1 g1 vss 3f
-cwbias0 bias0 vss 3f
-cwbias1 bias1 vss 3f
-
 .ends band_bank

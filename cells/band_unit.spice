@@ -16,15 +16,4 @@ xmsw a gate b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd
 * and the 6 ns time constant with the 179 fF capacitor settles to 1% within 45 ns.
 xra a bias vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrb b bias vss sky130_fd_pr__res_high_po w=0.35 l=30
-
-* estimated wire loads
-* 3 fF on each tank tap, 4 fF on a and b (wire and the capacitor's bottom plate),
-* 2 fF on gate and bias, all estimates until the core is drawn
-cwtp tp vss 3f
-cwtn tn vss 3f
-cwa a vss 4f
-cwb b vss 4f
-cwgate gate vss 2f
-cwbias bias vss 2f
-
 .ends band_unit

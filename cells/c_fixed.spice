@@ -8,6 +8,6 @@
 * and the bottom of band 11 at ss, low res and cap, 1.62 V and -40 C (2.353 GHz)
 * 1.2% clear of 2.50 and 2.38 GHz alike (tuning runs at both).
 * two anti-parallel halves, so each plate sees both tank sides
-xc1 tp tn sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xc2 tn tp sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xc1 tp tn sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
+xc2 tn tp sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
 .ends c_fixed

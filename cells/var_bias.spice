@@ -30,14 +30,4 @@ xcb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcb2 vb2 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcb3 vb3 vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xcboff vboff vss sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-
-* estimated wire loads
-* Estimates until drawn: 3 fF on each tap, 2 fF on en and en_b.
-cwvb1 vb1 vss 3f
-cwvb2 vb2 vss 3f
-cwvb3 vb3 vss 3f
-cwvboff vboff vss 3f
-cwen en vss 2f
-cwenb en_b vss 2f
-
 .ends var_bias

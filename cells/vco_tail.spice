@@ -46,14 +46,4 @@ xgpb gate_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xi3n pull gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3p en_buf gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xroff en_buf pull vss sky130_fd_pr__res_high_po w=0.35 l=55
-
-* estimated wire loads
-* Estimates until drawn: 5 fF on the long dly route, 2 fF on each other gate net.
-cwdly dly vss 5f
-cwen en vss 2f
-cwenn en_n vss 2f
-cwend en_d vss 2f
-cwready ready vss 2f
-cwgate gate_n vss 2f
-cwbuf en_buf vss 2f
 .ends vco_tail

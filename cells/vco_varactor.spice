@@ -32,21 +32,4 @@ xmn2 vtune gn2 vtune vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 
 * 48 um, about 205 fF inverted
 xmp3 vtune gp3 vtune vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xmn3 vtune gn3 vtune vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-
-* estimated wire loads
-* Estimates until drawn: 4 fF on each tank rail, 2 fF on each gate node and bias
-* tap, 5 fF on vtune, which runs under all twelve segments' diffusion.
-cwtp tp vss 4f
-cwtn tn vss 4f
-cwgp1 gp1 vss 2f
-cwgp2 gp2 vss 2f
-cwgp3 gp3 vss 2f
-cwgn1 gn1 vss 2f
-cwgn2 gn2 vss 2f
-cwgn3 gn3 vss 2f
-cwvb1 vb1 vss 2f
-cwvb2 vb2 vss 2f
-cwvb3 vb3 vss 2f
-cwvtune vtune vss 5f
-
 .ends vco_varactor
