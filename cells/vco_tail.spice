@@ -1,7 +1,7 @@
 * Resistor tail with delayed enable
 
 .subckt vco_tail tail en vdd vss
-* tail resistor, two 640 ohm legs, about 320 ohm for 4.0 mA at typical
+* tail resistor, two 640 ohm legs, about 320 ohm for 2.9 mA at typical
 * two legs keep the poly current near 0.35 mA/um
 xr1 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=10.3
 xr2 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=10.3

@@ -124,7 +124,11 @@ def measure_band(path, vdd, after):
         raise TuningError(f"{path}: no oscillation ({crossings.size} rising crossings)")
     middle = 0.5 * (crossings[:-1] + crossings[1:])
     frequency = 1.0 / np.diff(crossings)
-    pin = np.interp(middle, time, vtune)
+
+    # average the pin over each period
+    # A sample at mid-period would alias the tank's ripple on the pin into a fixed offset.
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (vtune[1:] + vtune[:-1]) * np.diff(time))))
+    pin = np.diff(np.interp(crossings, time, charge)) / np.diff(crossings)
 
     # keep periods after the start-up and inside the range
     keep = (middle >= after) & (pin >= low - 1e-6) & (pin <= high + 1e-6)

@@ -189,3 +189,14 @@ def test_missing_supply(order_a):
     code, figures, _, stderr = run_tuning("--dir", order_a)
     assert code != 0 and not figures
     assert "no supply value" in stderr
+
+
+def test_ripple_on_the_pin_averages_out(traces):
+    """A 20 mV second-harmonic ripple on vtune must neither shift the ends nor fail the range."""
+    folder = traces("ripple", VDD, ORDER_A, ripple=0.02)
+    code, figures, stdout, stderr = run_tuning("--dir", folder, "--vdd", str(VDD))
+    assert code == 0, stderr
+    ends = band_ends(stdout)
+    for band, (low, high) in ENDS_A.items():
+        assert ends[band][0] == pytest.approx(low, abs=0.002)
+        assert ends[band][1] == pytest.approx(high, abs=0.002)

@@ -23,7 +23,7 @@ def vtune_pin(time, low, high, ramp):
     return pin
 
 
-def write_band(path, vdd, frequency_of, noise=0.0, seed=1, ramp=RAMP, amplitude=AMPLITUDE, top=None):
+def write_band(path, vdd, frequency_of, noise=0.0, seed=1, ramp=RAMP, amplitude=AMPLITUDE, top=None, ripple=0.0):
     """Write one band's trace in the layout of ngspice wrdata with vector names."""
     time = np.arange(0.0, HOLD + ramp + SETTLE, STEP)
     pin = vtune_pin(time, 0.2, vdd - 0.2 if top is None else top, ramp)
@@ -37,6 +37,9 @@ def write_band(path, vdd, frequency_of, noise=0.0, seed=1, ramp=RAMP, amplitude=
     differential = envelope * np.sin(phase)
     if noise:
         differential += np.random.default_rng(seed).normal(0.0, noise, time.size)
+
+    # add the tank's second harmonic on the pin, locked to its phase
+    pin = pin + ripple * np.cos(2 * phase)
 
     # write the columns
     data = np.column_stack((time, vdd + differential / 2, vdd - differential / 2, pin))
