@@ -43,25 +43,151 @@ pfet_01v8 gave 8.5 uA, and the bias net had not settled 69 ns after a clear.
 The pfets are 16 um (bit 0) and 32 um (bit 1) with their well on vboff, and
 settle to 1% in 45 ns at ss_n40C_1v62.
 
-Divider tail headroom at slow and cold (open)
----------------------------------------------
-At ss_n40C_1v62 the divider's tail device keeps only 0.094 V of Vds
-(out_buf_drive run), against an aim of 0.2 V. The follower output common mode
-is 0.88 V and the divider pair's own Vgs is 0.78 V at the crossing. Wider
-followers and a body tied to the source gained only tens of mV. The divider's
-input pair is fixed as nfet_01v8 by the plan, so the fix (lvt input pair or AC
-coupling) is a change of the bench-side load and is listed.
+Divider starved at slow and cold
+--------------------------------
+At ss_n40C_1v62 the divider's tail device kept only 0.078 V of Vds, because the
+follower output sat at 0.88 V against the divider pair's 0.78 V Vgs. An
+nfet_01v8_lvt pair alone still left 0.156 V, since its threshold is 0.65 V there.
+The divider's pair is now AC-coupled through about 130 fF with its own gate bias
+at about 0.7 of its supply, which gives 0.37 V or more in every corner and sample.
 
-Flat top of the varactor at slow and cold (open)
-------------------------------------------------
-At ss_n40C_1v62 the large-signal C-V stops falling above about 1.25 V of vtune
-(varactor_cv run: last step 0.02 of the mean). The top tap cannot rise above
-vdd, and a cold slow device with body effect needs its gate about 0.8 V above
-vtune to invert. Candidate fix: segment 3 in an isolated p-well with its body on
-vtune.
+Buffer bench read before the divider's gates settled
+----------------------------------------------------
+With the AC-coupled divider, out_buf_drive's window at 10 to 14 ns gave 0.17 V of
+tail Vds and its off current was still decaying at 90 ns. The windows moved to 40
+to 44 ns and 190 to 200 ns.
+
+Pair probes cut to 20 characters
+--------------------------------
+ngspice's ``show`` cut device names to 20 characters, so both pair devices read
+alike. ``set altshow`` prints the whole name.
+
+Bias taps started at vdd
+------------------------
+The var_bias string was switched at its foot, so every tap rested at vdd while en
+was low and fell for about 80 ns after the edge, while the oscillator started in
+3 ns. The off band switch saw 2.31 V at typical and 2.70 V at ff_n40C_1v98. The
+string is now switched by a pfet at its top, so the taps rest at vss, the
+bypasses are 0.25 pF, and the tail waits about 40 ns behind an RC of the same
+res_high_po and cap_mim_m3_1 until the varactor gates have settled.
+
+Tail stopped too hard
+---------------------
+When en fell, a tail switch turned off in 100 ps kicked the tank's common mode up
+through the inductor, and the varactors saw 2.38 V against a steady 2.34 V at
+ff_n40C_1v98. The switch now turns off through 50 kohm, in about 5 ns.
+
+vtune pulled at the start of the tuning bench
+---------------------------------------------
+Once the taps started from vss, the varactor gates' charge pulled vtune through the
+bench's 10 kohm for about 300 ns after an en edge. The tuning bench now holds its
+pins from t = 0 and settles 250 ns before its ramp.
+
+Tank ripple aliased onto vtune
+------------------------------
+On the extracted core the vtune pin carries a ripple of about 6 mV at twice the
+tank frequency. The tuning script sampled the pin at each period's middle, where
+that ripple has a fixed phase, so the pin read 6 mV off and the range check failed.
+The script now takes the pin's mean over each period.
+
+Noise seed stalled the startup bench again
+------------------------------------------
+A 40 ps seed step put breakpoints on the band pin's 0.5 ns edge and gave
+"Timestep too small". The startup bench uses 50 ps, and reads frequency over
+10-period windows because variable steps jitter single periods by 0.08%.
+
+Noise seed stalled the tank before en
+-------------------------------------
+On the extracted core, run 3 of the startup bench (band 00, vtune 0.2 V) stopped on
+"Timestep too small" at 0.575 ns at ss_085C_1v62, and so did mismatch sample 14 at
+ss_n40C_1v62: both at a seed step while en was still low and the tank unbiased.
+Holding the band pins from t = 0 did not help. The seed's steps now begin half a
+step after the en edge, and both runs finish.
+
+Margin lost to the tank rails
+-----------------------------
+With the rails' 0.29 ohm of differential series resistance counted, the margin fell
+from 2.15 to 2.06 at ss_085C_1v62. The pair is now 120 um at L 0.18 a side, which
+gives 14.8 mS of gm and 0.55 mS of gds there at nearly the same current, and a
+least margin of 2.59 in 30 samples on the schematic.
+
+Bands moved down with the wider pair and again with the extraction
+-------------------------------------------------------------------
+The wider pair added about 90 fF across the tank, and c_fixed went from 0.685 to
+0.614 pF. The extracted core then added about 120 fF more (the rails over the core,
+the MIM plates' overlap as Magic counts it, and the pair's wiring), which moved
+every band down by about 7%. c_fixed was set again from the extracted core's
+tuning runs, to 0.50 pF.
+
+Extracted fingers slowed every bench fourfold
+---------------------------------------------
+Magic writes every finger as a device of its own, 187 in the core, and the startup
+bench took 160 s a run at typical against 37 s on the schematic. The benches
+simulate the extraction with parallel fingers merged into one device of the same
+total size (scripts/merge_fingers.py), which takes 61 s and keeps every
+extracted capacitor.
+
+Inner nodes renamed by the extraction
+-------------------------------------
+The flat extraction names the net n of block x as x_n, so the startup and
+phase_noise probes of inner nodes voided their runs until they used those names.
+The two bit-1 band units are in parallel, so the extraction cannot tell their
+nodes apart. The startup bench reads bit 0's nodes for them, since both bits always
+switch together in its runs.
+
+Layout: ground reached only through the substrate
+-------------------------------------------------
+LVS refused the core while the bias string and the drivers reached vss only
+through the substrate. A metal 3 ground spine beside the tank now ties every
+block's ring or rail.
+
+Layout: via4 at a capacitor plate's edge
+----------------------------------------
+Via4 arrays drawn to the edge of a MIM top plate tripped Magic's capacitor contact
+rule (via3.1 + 2 * via3.4) in three places. They stop a micron inside the plate.
+
+Layout: generated cells read twice
+----------------------------------
+Two device keys with equal sizes got the same Magic cell, which was read into the
+layout twice, and the MOSFET helpers saw four strips instead of two. Each
+generated cell is read once.
+
+Layout: pair's tail spine off centre
+------------------------------------
+The tail spine first ran past the bottom row's tn bus but stopped at the top row's
+tp bus, so tail-to-tn was 0.76 fF more than tail-to-tp. The spine now runs to the
+ring's top, and the difference is 0.36 fF.
+
+Layout: vtune riser beside the tn plates
+----------------------------------------
+With the vtune riser 7 um from the varactor's tn plates, gn2 had 0.27 fF less to
+vss than gp2. The riser moved 10 um out, and the halves agree within 0.01 fF.
 
 Varactor gate stress above 1.95 V (open)
 ----------------------------------------
-Segment 3's gate sits near vdd for the top-end slope, so at vtune = 0.2 V with
-the swing on top it reaches 1.98 V at tt_027C_1v80 and 2.26 V at ff_n40C_1v98
-(varactor_cv run). Lowering the tap trades stress for a flatter top.
+Segment 3's gate sits near vdd for the top-end slope, so at vtune = 0.2 V with the
+swing on top it reaches 2.03 V at typical and 2.38 V at ff_n40C_1v98 on the
+extracted core (startup runs). At ff_n40C_1v98 the buffer's current sinks also see
+1.955 V from drain to source. Three attempts, each run and reverted:
+
+1. vb3 at 0.72 of vdd, vb1 0.40 and vb2 0.56: varactor stress 1.92 V at
+   ff_n40C_1v98, but at ss_n40C_1v62 the overlap fell to 5% and the least slope
+   to -0.45 MHz/V, so the locked overlap and monotonic rows failed.
+2. Segment 3 in an isolated p-well with its body on vtune, vb3 at 0.70 to 0.75 of
+   vdd: with body and channel on vtune the C-V rises again in depletion, and the
+   slope at the top of vtune turned negative (-31 to -49 MHz/V).
+3. Segment 3's gate biased from vtune itself, body on vss: stress fell below
+   0.8 V, but the body effect gives about 5 fF/V, so 20 MHz/V at the top would
+   need about 200 um more device and 120 fF more fixed capacitance, which would
+   pull band 00's top at ff_085C_1v98 below 2.50 GHz.
+
+A smaller swing at the fast corners (3.4 Vppd at ff_n40C_1v98) would relieve it,
+which needs amplitude control. The stress stays on the pending list.
+
+Flat top of vtune at slow and cold (open)
+-----------------------------------------
+Band 11's least slope at the top of vtune is 3.97 MHz/V at ss_n40C_1v62, 18.2 MHz/V
+at ss_085C_1v62 and 18.9 MHz/V at typical on the extracted core (tuning runs),
+against the 20 MHz/V the plan keeps clear of noise. It has the same cause
+as the stress entry above and the same three attempts, and stays on the pending
+list.
