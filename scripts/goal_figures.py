@@ -40,11 +40,10 @@ def evaluate(formula, run):
     """Evaluate a formula of BENCH.NAME figures for one run."""
     def value(node):
         match node:
-            case ast.Attribute(value=ast.Name(), attr=str()):
-                name = ast.unparse(node)
-                if run.get(name) is None:
-                    raise GoalError(f"no number printed for {name}")
-                return run[name]
+            case ast.Attribute(value=ast.Name(id=bench), attr=name):
+                if run.get(bench, {}).get(name) is None:
+                    raise GoalError(f"no number printed for {bench}.{name}")
+                return run[bench][name]
             case ast.Constant(value=int(number) | float(number)):
                 return number
             case ast.UnaryOp(op=ast.USub()):
@@ -56,16 +55,14 @@ def evaluate(formula, run):
 
 
 def collect(runs_dir, benches):
-    """Return {run label: {BENCH.NAME: value}} over every run of the benches."""
+    """Return {run label: {bench: {name: value}}} over every run of the benches."""
     runs = {}
     for bench in sorted(benches):
         folders = sorted(path for path in (runs_dir / bench).glob("*") if path.is_dir()) if (runs_dir / bench).is_dir() else []
         if not folders:
             raise GoalError(f"{runs_dir / bench}: no runs")
         for folder in folders:
-            printed = read_printed(folder)
-            runs.setdefault(folder.name, {}).update({f"{bench}.{name}": value for name, value in printed.items()})
-            runs[folder.name].setdefault(f"{bench}.", True)
+            runs.setdefault(folder.name, {})[bench] = read_printed(folder)
     return runs
 
 
@@ -75,7 +72,7 @@ def judge(goal, runs):
     benches = {match.group(1) for match in NAME.finditer(formula)}
     values = []
     for label, run in runs.items():
-        if all(f"{bench}." in run for bench in benches):
+        if benches <= run.keys():
             values.append((evaluate(formula, run), label))
     if not values:
         raise GoalError(f"{goal['figure']}: no run of {', '.join(sorted(benches))}")

@@ -18,8 +18,7 @@ TAPS = ("vb1", "vb2", "vb3")
 GATES = ("gp1", "gp2", "gp3")
 
 
-class MeasurementError(Exception):
-    pass
+MeasurementError = pair_gm.MeasurementError
 
 
 def read_table(path, columns):
@@ -41,30 +40,6 @@ def read_table(path, columns):
     if not np.all(np.isfinite(rows)):
         raise MeasurementError(f"{path}: a value is not finite")
     return rows
-
-
-def read_scalars(path, names):
-    """Read 'name value' lines and return the named values."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"{path}: missing")
-    values = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                if len(words) != 2:
-                    raise ValueError("expected a name and a number")
-                values[words[0]] = float(words[1])
-            except ValueError as error:
-                raise MeasurementError(f"{path}:{number}: {error}") from None
-    for name in names:
-        if name not in values:
-            raise MeasurementError(f"{path}: no value for {name}")
-        if not math.isfinite(values[name]):
-            raise MeasurementError(f"{path}: {name} is not finite")
-    return values
 
 
 def resonance(path):
@@ -126,7 +101,7 @@ def estimate(directory, point, temp_c, mosfets):
 
     # take swing, vtune step and FM node densities
     names = ("vtune", "dv", "vpp") + tuple("sv_" + n for n in TAPS + GATES)
-    scalars = read_scalars(prefix + ".txt", names)
+    scalars = pair_gm.read_scalars(prefix + ".txt", names)
     amplitude = scalars["vpp"] / 2
     if amplitude <= 0:
         raise MeasurementError(f"{prefix}.txt: no swing")
@@ -134,10 +109,7 @@ def estimate(directory, point, temp_c, mosfets):
         raise MeasurementError(f"{prefix}.txt: vtune step not positive")
 
     # remove the pair's own -gm/2 from the tank's conductance
-    try:
-        gm, _ = pair_gm.pair_gm(mosfets, pair_gm.read_show(os.path.join(directory, f"gm_{point}.txt")))
-    except pair_gm.MeasurementError as error:
-        raise MeasurementError(str(error)) from None
+    gm, _ = pair_gm.pair_gm(mosfets, pair_gm.read_show(os.path.join(directory, f"gm_{point}.txt")))
     loss = y0.real + gm / 2
     if loss <= 0:
         raise MeasurementError(f"{prefix}.txt: tank loss not positive ({loss:.4g} S)")
@@ -185,10 +157,7 @@ def main(argv=None):
 
     try:
         # find the pair in the simulated netlist
-        try:
-            mosfets = pair_gm.read_listing(os.path.join(args.dir, "listing.txt"))
-        except pair_gm.MeasurementError as error:
-            raise MeasurementError(str(error)) from None
+        mosfets = pair_gm.read_listing(os.path.join(args.dir, "listing.txt"))
 
         # estimate every point
         results = {}
