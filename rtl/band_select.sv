@@ -1,0 +1,179 @@
+// Band selection by frequency counting
+
+module band_select #(
+    parameter int WINDOW = 64,
+    parameter int SETTLE = 8
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        vco_div,
+    input  logic [15:0] target,
+    output logic [1:0]  band,
+    output logic        done
+);
+
+    // edge counter in the divider's domain, Gray coded for the crossing
+    logic [15:0] div_count;
+    logic [15:0] div_gray;
+
+    always_ff @(posedge vco_div or negedge rst_n) begin
+        if (!rst_n) begin
+            div_count <= '0;
+            div_gray  <= '0;
+        end else begin
+            div_count <= div_count + 16'd1;
+            div_gray  <= (div_count + 16'd1) ^ ((div_count + 16'd1) >> 1);
+        end
+    end
+
+    // two-stage synchroniser into the reference domain
+    logic [15:0] gray_meta;
+    logic [15:0] gray_sync;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= div_gray;
+            gray_sync <= gray_meta;
+        end
+    end
+
+    // convert back to binary
+    logic [15:0] sync_count;
+
+    always_comb
+        for (int bit_index = 0; bit_index < 16; bit_index++)
+            sync_count[bit_index] = ^(gray_sync >> bit_index);
+
+    // search sequence
+    typedef enum logic [2:0] {
+        IDLE,
+        SETTLING,
+        COUNTING,
+        DECIDE,
+        FINISHED
+    } state_t;
+
+    typedef enum logic [1:0] {
+        TRY_BIT1,
+        TRY_BIT0,
+        MEASURE_UPPER,
+        MEASURE_LOWER
+    } step_t;
+
+    state_t      state;
+    step_t       step;
+    logic [15:0] timer;
+    logic [15:0] count_start;
+    logic [15:0] measured;
+    logic [15:0] upper_count;
+    logic [15:0] lower_count;
+    logic        start_seen;
+    logic [1:0]  chosen;
+
+    wire [15:0] window_count = sync_count - count_start;
+
+    // A higher code adds capacitance, so a count at or above the target keeps the bit.
+    wire keep_bit = measured >= target;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            step        <= TRY_BIT1;
+            timer       <= '0;
+            count_start <= '0;
+            measured    <= '0;
+            upper_count <= '0;
+            lower_count <= '0;
+            start_seen  <= 1'b0;
+            chosen      <= 2'b00;
+            band        <= 2'b00;
+            done        <= 1'b0;
+        end else begin
+            start_seen <= start;
+            case (state)
+
+                // wait for a rising edge of start
+                IDLE, FINISHED: begin
+                    if (start && !start_seen) begin
+                        step  <= TRY_BIT1;
+                        band  <= 2'b10;
+                        done  <= 1'b0;
+                        timer <= '0;
+                        state <= SETTLING;
+                    end
+                end
+
+                // let the tank settle after a band change
+                SETTLING: begin
+                    timer <= timer + 16'd1;
+                    if (timer == 16'(SETTLE - 1)) begin
+                        timer       <= '0;
+                        count_start <= sync_count;
+                        state       <= COUNTING;
+                    end
+                end
+
+                // count divider edges over the window
+                COUNTING: begin
+                    timer <= timer + 16'd1;
+                    if (timer == 16'(WINDOW - 1)) begin
+                        measured <= window_count;
+                        state    <= DECIDE;
+                    end
+                end
+
+                // decide the bit or the nearer band
+                DECIDE: begin
+                    timer <= '0;
+                    state <= SETTLING;
+                    case (step)
+                        TRY_BIT1: begin
+                            chosen <= {keep_bit, 1'b0};
+                            band   <= {keep_bit, 1'b1};
+                            step   <= TRY_BIT0;
+                        end
+                        TRY_BIT0: begin
+                            if (keep_bit && chosen[1]) begin
+                                band  <= 2'b11;
+                                done  <= 1'b1;
+                                state <= FINISHED;
+                            end else if (keep_bit) begin
+                                chosen     <= 2'b01;
+                                upper_count <= measured;
+                                band       <= 2'b10;
+                                step       <= MEASURE_LOWER;
+                            end else begin
+                                lower_count <= measured;
+                                band      <= chosen;
+                                step      <= MEASURE_UPPER;
+                            end
+                        end
+
+                        // the band above the target, with the one below already counted
+                        MEASURE_UPPER: begin
+                            if (keep_bit && measured - target > target - lower_count)
+                                band <= chosen + 2'b01;
+                            done  <= 1'b1;
+                            state <= FINISHED;
+                        end
+
+                        // the band below the target, with the one above already counted
+                        MEASURE_LOWER: begin
+                            if (upper_count - target <= target - measured)
+                                band <= chosen;
+                            done  <= 1'b1;
+                            state <= FINISHED;
+                        end
+                    endcase
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
