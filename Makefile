@@ -7,7 +7,7 @@ BENCHES  := tuning startup gm_margin phase_noise power varactor_cv var_bias_leve
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all test pytest signoff pending layout crossings modes clean
+.PHONY: all test pytest signoff pending layout crossings modes record clean
 
 # every bench at typical, then the table of results
 all: layout
@@ -71,6 +71,29 @@ modes: layout
 	  echo "Written by \`make modes\` from the run below, failures too. vdd, the divider's supply and en ramp from 0 to the corner's supply in 1 us, band 11, vtune 0.2 V."; echo; \
 	  echo '```'; echo "signoff sim runs/records.toml supply_ramp --corner $(MODE_CORNERS) --samples 0"; echo '```'; echo; \
 	  echo '```'; cat build/modes.log; echo '```'; } > runs/modes.md
+
+# 200 mismatch samples of start-up at 1.62 V and the tuning curves at every corner, outside CI
+RECORD_SAMPLES := 200
+RECORD_TUNING  := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_n40C_1v98,ff_085C_1v98,x_tt_027C_1v62,x_tt_027C_1v98
+RECORD_STARTUP := signoff sim runs/records.toml startup --corner $(MODE_CORNERS) --samples $(RECORD_SAMPLES) --out build/record/startup
+RECORD_SWEEP   := signoff sim runs/records.toml tuning --corner $(RECORD_TUNING) --samples 0 --out build/record/tuning
+record: layout
+	mkdir -p build/record
+	start=$$(date +%s); $(RECORD_SWEEP) > build/record/tuning.log 2>&1; echo "exit status $$?" >> build/record/tuning.log; \
+	    echo "wall time $$(( $$(date +%s) - start )) s" >> build/record/tuning.log
+	start=$$(date +%s); $(RECORD_STARTUP) > build/record/startup.log 2>&1; echo "exit status $$?" >> build/record/startup.log; \
+	    echo "wall time $$(( $$(date +%s) - start )) s" >> build/record/startup.log
+	$(PYTHON) scripts/tuning_sweep.py build/record/tuning/spec/tuning --config runs/records.toml \
+	    --command "$(RECORD_SWEEP) ($$(tail -2 build/record/tuning.log | paste -sd, -))" > runs/tuning_sweep.csv
+	{ echo "# Supply pushing"; echo; \
+	  echo "Written by \`make record\` from runs/tuning_sweep.csv (scripts/pushing.py): tt devices at 27 C, tuning curves at 1.62, 1.8 and 1.98 V on the extracted core. Each cell is df/dvdd in MHz/V from 1.62 to 1.8 V and from 1.8 to 1.98 V, with vlogic following vdd."; echo; \
+	  $(PYTHON) scripts/pushing.py runs/tuning_sweep.csv; } > runs/pushing.md
+	{ echo "# Start-up, $(RECORD_SAMPLES) mismatch samples at 1.62 V"; echo; \
+	  echo "Written by \`make record\` (scripts/startup_record.py) from the run below, failures too. Each sample runs the whole startup bench on the extracted core."; echo; \
+	  echo '```'; echo "$(RECORD_STARTUP)"; tail -2 build/record/startup.log; echo '```'; echo; \
+	  $(PYTHON) scripts/startup_record.py build/record/startup/spec/startup; echo; \
+	  echo "The sign-off tool's summary of the same run:"; echo; \
+	  echo '```'; grep -v '^\s*$$' build/record/startup.log | tail -40; echo '```'; } > runs/startup_200.md
 
 clean:
 	rm -rf build

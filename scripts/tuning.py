@@ -115,6 +115,12 @@ def window_starts(low, high):
 
 def measure_band(path, vdd, after):
     """Return the window slopes and the band's ends for one tuning trace."""
+    slopes, band_low, band_high, _ = measure_curve(path, vdd, after)
+    return slopes, band_low, band_high
+
+
+def measure_curve(path, vdd, after):
+    """Return the window slopes, the band's ends and each window's centre and frequency."""
     time, tp, tn, vtune = read_trace(path)
     low, high = RANGE_MARGIN, vdd - RANGE_MARGIN
 
@@ -142,7 +148,7 @@ def measure_band(path, vdd, after):
                           f"not within {END_TOLERANCE * 1e3:.0f} mV of {low:.3f} and {high:.3f} V")
 
     # fit a line in each window
-    slopes, fits = [], []
+    slopes, fits, curve = [], [], []
     for start in window_starts(low, high):
         inside = (pin >= start - 1e-9) & (pin <= start + WINDOW + 1e-9)
         if np.count_nonzero(inside) < MIN_PERIODS:
@@ -154,11 +160,13 @@ def measure_band(path, vdd, after):
         slope, offset = np.polyfit(pin[inside], frequency[inside], 1)
         slopes.append(slope)
         fits.append((slope, offset))
+        centre = start + WINDOW / 2
+        curve.append((centre, slope * centre + offset, slope))
 
     # evaluate the end windows at the range ends
     band_low = fits[0][0] * low + fits[0][1]
     band_high = fits[-1][0] * high + fits[-1][1]
-    return np.array(slopes), band_low, band_high
+    return np.array(slopes), band_low, band_high, curve
 
 
 def parse_arguments():
@@ -169,6 +177,7 @@ def parse_arguments():
                         help="supply in volts (default $SIGNOFF_VDD)")
     parser.add_argument("--after", type=float, default=100e-9,
                         help="ignore periods before this time in seconds (default 100e-9)")
+    parser.add_argument("--curve", help="also write each window's vtune, frequency and slope to this CSV file")
     arguments = parser.parse_args()
     if not arguments.dir:
         raise TuningError("no run folder: give --dir or set SIGNOFF_DIR")
@@ -187,12 +196,13 @@ def main():
     arguments = parse_arguments()
 
     # measure each band
-    bands = {}
+    bands, curves = {}, {}
     for code in BANDS:
         path = os.path.join(arguments.dir, f"tune_{code}.txt")
         print(f"reading {path}", flush=True)
-        slopes, band_low, band_high = measure_band(path, arguments.vdd, arguments.after)
+        slopes, band_low, band_high, curve = measure_curve(path, arguments.vdd, arguments.after)
         bands[code] = (slopes, band_low, band_high)
+        curves[code] = curve
         print(f"band {code}: {band_low / 1e9:.4f} to {band_high / 1e9:.4f} GHz, "
               f"slope {slopes.min() / 1e6:.1f} to {slopes.max() / 1e6:.1f} MHz/V "
               f"over {slopes.size} windows", flush=True)
@@ -208,6 +218,15 @@ def main():
         overlap = 100.0 * (min(high_a, high_b) - max(low_a, low_b)) / wider
         overlaps.append(overlap)
         print(f"bands {upper} and {lower}: overlap {overlap:.1f} % of the wider band", flush=True)
+
+    # write the curves
+    if arguments.curve:
+        with open(arguments.curve, "w") as handle:
+            handle.write("band,vtune_v,f_ghz,kvco_mhz_v\n")
+            for code in BANDS:
+                for centre, frequency, slope in curves[code]:
+                    handle.write(f"{code},{centre:.4f},{frequency / 1e9:.5f},{slope / 1e6:.2f}\n")
+        print(f"wrote {arguments.curve}", flush=True)
 
     # report the figures
     for code in BANDS:

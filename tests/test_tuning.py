@@ -71,6 +71,22 @@ def test_slopes_per_band(order_a):
         assert figures[f"kvco_max_{band}_mhz_v"] == pytest.approx(slope, rel=0.01), band
 
 
+def test_curve_file(order_a, tmp_path):
+    path = tmp_path / "curve.csv"
+    code, figures, stdout, stderr = run_tuning("--dir", order_a, "--vdd", str(VDD), "--curve", str(path))
+    assert code == 0, stderr
+    rows = [line.split(",") for line in path.read_text().splitlines()]
+    assert rows[0] == ["band", "vtune_v", "f_ghz", "kvco_mhz_v"]
+    for band, slope in (("00", 150), ("11", 80)):
+        points = [(float(v), float(f), float(k)) for b, v, f, k in rows[1:] if b == band]
+        assert points[0][0] == pytest.approx(0.225, abs=1e-4)
+        assert points[-1][0] == pytest.approx(1.575, abs=1e-4)
+        low, _ = ENDS_A[band]
+        for vtune, frequency, kvco in points:
+            assert kvco == pytest.approx(slope, rel=0.01), band
+            assert frequency == pytest.approx(low + slope * 1e-3 * (vtune - 0.2), abs=1e-3), band
+
+
 def test_curved_bands_in_both_orders(traces):
     # Band 01 steepens toward the top and band 10 flattens, so their least slopes
     # sit at opposite ends. A window's fit of a parabola returns the slope at its middle.
