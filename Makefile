@@ -7,7 +7,7 @@ BENCHES  := tuning startup gm_margin phase_noise power varactor_cv var_bias_leve
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all test pytest signoff pending layout crossings modes record clean
+.PHONY: all test pytest signoff pending layout crossings modes record record-files plots clean
 
 # every bench at typical, then the table of results
 all: layout
@@ -83,17 +83,30 @@ record: layout
 	    echo "wall time $$(( $$(date +%s) - start )) s" >> build/record/tuning.log
 	start=$$(date +%s); $(RECORD_STARTUP) > build/record/startup.log 2>&1; echo "exit status $$?" >> build/record/startup.log; \
 	    echo "wall time $$(( $$(date +%s) - start )) s" >> build/record/startup.log
+	$(MAKE) record-files
+
+# the record's files in runs/, from the runs in build/record
+record-files:
 	$(PYTHON) scripts/tuning_sweep.py build/record/tuning/spec/tuning --config runs/records.toml \
 	    --command "$(RECORD_SWEEP) ($$(tail -2 build/record/tuning.log | paste -sd, -))" > runs/tuning_sweep.csv
 	{ echo "# Supply pushing"; echo; \
 	  echo "Written by \`make record\` from runs/tuning_sweep.csv (scripts/pushing.py): tt devices at 27 C, tuning curves at 1.62, 1.8 and 1.98 V on the extracted core. Each cell is df/dvdd in MHz/V from 1.62 to 1.8 V and from 1.8 to 1.98 V, with vlogic following vdd."; echo; \
 	  $(PYTHON) scripts/pushing.py runs/tuning_sweep.csv; } > runs/pushing.md
 	{ echo "# Start-up, $(RECORD_SAMPLES) mismatch samples at 1.62 V"; echo; \
-	  echo "Written by \`make record\` (scripts/startup_record.py) from the run below, failures too. Each sample runs the whole startup bench on the extracted core."; echo; \
+	  echo "Written by \`make record\` (scripts/startup_record.py) from the run below, failures too. Each sample runs the whole startup bench on the extracted core. Every sample's figures are in runs/startup_200.csv."; echo; \
 	  echo '```'; echo "$(RECORD_STARTUP)"; tail -2 build/record/startup.log; echo '```'; echo; \
-	  $(PYTHON) scripts/startup_record.py build/record/startup/spec/startup; echo; \
+	  $(PYTHON) scripts/startup_record.py build/record/startup/spec/startup --csv runs/startup_200.csv; echo; \
 	  echo "The sign-off tool's summary of the same run:"; echo; \
 	  echo '```'; grep -v '^\s*$$' build/record/startup.log | tail -40; echo '```'; } > runs/startup_200.md
+
+# the datasheet's plots, from the recorded runs
+plots: doc/tuning.png doc/kvco.png doc/startup.png
+
+doc/tuning.png doc/kvco.png: runs/tuning_sweep.csv scripts/plots.py
+	$(PYTHON) scripts/plots.py tuning runs/tuning_sweep.csv doc/tuning.png doc/kvco.png
+
+doc/startup.png: runs/startup_200.csv scripts/plots.py
+	$(PYTHON) scripts/plots.py startup runs/startup_200.csv doc/startup.png
 
 clean:
 	rm -rf build

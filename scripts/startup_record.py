@@ -152,10 +152,24 @@ def summarise(runs, bounds):
     return lines, bad_samples
 
 
+def write_csv(path, runs):
+    """Write every sample's figures, with an empty row for each sample that failed."""
+    with open(path, "w") as handle:
+        handle.write("corner,sample,status," + ",".join(FIGURES) + "\n")
+        for corner, samples in runs.items():
+            for sample, figures in samples:
+                if figures is None:
+                    handle.write(f"{corner},{sample},failed" + "," * len(FIGURES) + "\n")
+                else:
+                    values = ",".join(f"{figures[name]:.6g}" for name in FIGURES)
+                    handle.write(f"{corner},{sample},finished,{values}\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Summarise a mismatch run of the startup bench.")
     parser.add_argument("folder", help="the startup bench's folder of runs, such as OUT/spec/startup")
     parser.add_argument("--config", default="signoff/haulo.toml", help="configuration with the rows and goals")
+    parser.add_argument("--csv", help="also write every sample's figures to this CSV file")
     arguments = parser.parse_args()
 
     print(f"reading bounds from {arguments.config}", file=sys.stderr, flush=True)
@@ -164,6 +178,9 @@ def main():
     runs = collect(arguments.folder)
     lines, bad_samples = summarise(runs, bounds)
     print("\n".join(lines))
+    if arguments.csv:
+        write_csv(arguments.csv, runs)
+        print(f"wrote {arguments.csv}", file=sys.stderr, flush=True)
     print(f"samples failed or outside a bound: {bad_samples}", file=sys.stderr, flush=True)
 
 

@@ -35,9 +35,9 @@ def write_samples(folder, corner, samples):
             write_run(folder, f"{corner}_sample_{number}", {**BASE, **change})
 
 
-def run_record(folder):
+def run_record(folder, *extra):
     print(f"running the record on {folder}", flush=True)
-    result = subprocess.run([sys.executable, SCRIPT, str(folder), "--config", LIMITS],
+    result = subprocess.run([sys.executable, SCRIPT, str(folder), "--config", LIMITS, *extra],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     return result.returncode, result.stdout, result.stderr
 
@@ -101,6 +101,17 @@ def test_failed_run_is_listed(tmp_path):
     assert "3 samples, 2 finished, 1 failed to run." in stdout
     assert "Samples that printed no figures: 2." in stdout
     assert "samples failed or outside a bound: 1" in stderr
+
+
+def test_csv_keeps_every_sample(tmp_path):
+    runs = tmp_path / "runs"
+    write_samples(runs, "ss_n40C_1v62", [{"startup_ns": 61.5}, None])
+    code, stdout, stderr = run_record(runs, "--csv", str(tmp_path / "samples.csv"))
+    assert code == 0, stderr
+    lines = (tmp_path / "samples.csv").read_text().splitlines()
+    assert lines[0].startswith("corner,sample,status,startup_ns,swing_vppd")
+    assert lines[1].startswith("ss_n40C_1v62,1,finished,61.5,1.2,")
+    assert lines[2] == "ss_n40C_1v62,2,failed" + "," * 8
 
 
 # broken inputs
