@@ -1,0 +1,354 @@
+// Haulo VCO real-number model
+
+`timescale 1ns/1fs
+
+module haulo_vco (
+  output real tp, tn, outp, outn,
+  input real vtune,
+  input logic band0, band1, en,
+  input real vdd, vss
+);
+
+  localparam real PI = 3.14159265358979323846;
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real STARTUP_LEVEL = 0.4;
+  localparam integer STEPS = 8;
+  localparam integer MAX_POINTS = 64;
+  localparam integer ITERATIONS = 8;
+  localparam integer BISECTIONS = 48;
+
+  // tables over the drive amplitude
+  localparam integer CORE_CONDUCTANCE = 0;
+  localparam integer PARASITIC_CAP = 1;
+  localparam integer HARMONIC3 = 2;
+  localparam integer HARMONIC5 = 3;
+  localparam integer UNIT_ON_CAP = 4;
+  localparam integer UNIT_OFF_CAP = 5;
+  localparam integer UNIT_ON_CONDUCTANCE = 6;
+  localparam integer UNIT_OFF_CONDUCTANCE = 7;
+  localparam integer BUFFER_GAIN = 8;
+  localparam integer BUFFER_DROP = 9;
+  localparam integer TABLES = 10;
+  string table_names[TABLES] = '{"core_conductance_s", "parasitic_cap_f", "harmonic3_a", "harmonic5_a",
+                                 "unit_on_cap_f", "unit_off_cap_f", "unit_on_conductance_s",
+                                 "unit_off_conductance_s", "buffer_gain", "buffer_drop_v"};
+
+  // parameter file contents
+  string parameter_path;
+  string parameter_names[$];
+  real parameter_values[$];
+
+  // parameters
+  real supply_nominal, temperature, inductance, series_resistance, fixed_cap;
+  real tail_current_nominal, tail_knee, tail_resistance, bias_delay;
+  integer amplitude_points, vtune_points;
+  real amplitude_grid[MAX_POINTS];
+  real amplitude_table[TABLES][MAX_POINTS];
+  real vtune_grid[MAX_POINTS];
+  real varactor_cap[MAX_POINTS][MAX_POINTS];
+
+  // operating point
+  real amplitude, frequency, capacitance, growth_rate, seed_amplitude;
+  real tank_common, output_common, output_gain, startup_delay;
+  logic operating_point_stale = 1'b1;
+
+  // enable state
+  integer enable_count = 0;
+  real enable_time = 0.0;
+
+  // read the parameter file
+
+  function automatic real parameter_value(input string name);
+    for (int k = 0; k < parameter_names.size(); k++)
+      if (parameter_names[k] == name) return parameter_values[k];
+    $fatal(1, "haulo_vco: %s has no parameter %s", parameter_path, name);
+    return 0.0;
+  endfunction
+
+  function automatic integer count_parameter(input string name);
+    real value;
+    value = parameter_value(name);
+    if (value < 2 || value > MAX_POINTS || value != $rtoi(value))
+      $fatal(1, "haulo_vco: %s = %g is not a point count from 2 to %0d", name, value, MAX_POINTS);
+    return $rtoi(value);
+  endfunction
+
+  task automatic read_parameter_file;
+    integer file, line_number, fields;
+    string line, name, first, rest;
+    real value;
+
+    // open the file named by the plusarg
+    if (!$value$plusargs("haulo_params=%s", parameter_path))
+      $fatal(1, "haulo_vco: no +haulo_params=PATH given");
+    file = $fopen(parameter_path, "r");
+    if (file == 0) $fatal(1, "haulo_vco: cannot open %s", parameter_path);
+
+    // collect name value lines
+    line_number = 0;
+    while ($fgets(line, file) > 0) begin
+      line_number = line_number + 1;
+      if ($sscanf(line, "%s", first) < 1) continue;
+      if (first.substr(0, 0) == "#") continue;
+      fields = $sscanf(line, "%s %g %s", name, value, rest);
+      if (fields != 2) $fatal(1, "haulo_vco: %s:%0d: expected a name and a number: %s", parameter_path, line_number, line);
+      for (int k = 0; k < parameter_names.size(); k++)
+        if (parameter_names[k] == name) $fatal(1, "haulo_vco: %s:%0d: %s given twice", parameter_path, line_number, name);
+      parameter_names.push_back(name);
+      parameter_values.push_back(value);
+    end
+    $fclose(file);
+
+    // scalars
+    supply_nominal = parameter_value("supply_v");
+    temperature = parameter_value("temperature_c");
+    inductance = parameter_value("inductance_h");
+    series_resistance = parameter_value("series_resistance_ohm");
+    fixed_cap = parameter_value("fixed_cap_f");
+    tail_current_nominal = parameter_value("tail_current_a");
+    tail_knee = parameter_value("tail_knee_v");
+    tail_resistance = parameter_value("tail_resistance_ohm");
+    bias_delay = parameter_value("bias_delay_ns");
+    if (inductance <= 0 || tail_current_nominal <= 0 || tail_resistance <= 0 || supply_nominal <= 0)
+      $fatal(1, "haulo_vco: %s: inductance, tail current, tail resistance and supply must be positive", parameter_path);
+
+    // tables over amplitude
+    amplitude_points = count_parameter("amplitude_points");
+    for (int k = 0; k < amplitude_points; k++) begin
+      amplitude_grid[k] = parameter_value($sformatf("amplitude_v[%0d]", k));
+      if (k > 0 && amplitude_grid[k] <= amplitude_grid[k - 1])
+        $fatal(1, "haulo_vco: %s: amplitude_v does not rise at %0d", parameter_path, k);
+      for (int which = 0; which < TABLES; which++)
+        amplitude_table[which][k] = parameter_value($sformatf("%s[%0d]", table_names[which], k));
+    end
+
+    // varactor C-V over vtune and amplitude
+    vtune_points = count_parameter("vtune_points");
+    for (int i = 0; i < vtune_points; i++) begin
+      vtune_grid[i] = parameter_value($sformatf("vtune_v[%0d]", i));
+      if (i > 0 && vtune_grid[i] <= vtune_grid[i - 1])
+        $fatal(1, "haulo_vco: %s: vtune_v does not rise at %0d", parameter_path, i);
+      for (int k = 0; k < amplitude_points; k++)
+        varactor_cap[i][k] = parameter_value($sformatf("varactor_cap_f[%0d][%0d]", i, k));
+    end
+  endtask
+
+  // interpolate the tables
+
+  // Both grids clamp at their ends, so vtune outside the range holds its end capacitance.
+  function automatic integer amplitude_interval(input real a);
+    integer k;
+    k = 0;
+    while (k < amplitude_points - 2 && a > amplitude_grid[k + 1]) k = k + 1;
+    return k;
+  endfunction
+
+  function automatic real amplitude_share(input real a, input integer k);
+    real share;
+    share = (a - amplitude_grid[k]) / (amplitude_grid[k + 1] - amplitude_grid[k]);
+    return share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share);
+  endfunction
+
+  function automatic real at_amplitude(input integer which, input real a);
+    integer k;
+    real share;
+    k = amplitude_interval(a);
+    share = amplitude_share(a, k);
+    return amplitude_table[which][k] + share * (amplitude_table[which][k + 1] - amplitude_table[which][k]);
+  endfunction
+
+  function automatic real varactor_at(input real v, input real a);
+    integer i, k;
+    real share_v, share_a, low, high;
+    i = 0;
+    while (i < vtune_points - 2 && v > vtune_grid[i + 1]) i = i + 1;
+    share_v = (v - vtune_grid[i]) / (vtune_grid[i + 1] - vtune_grid[i]);
+    share_v = share_v < 0.0 ? 0.0 : (share_v > 1.0 ? 1.0 : share_v);
+    k = amplitude_interval(a);
+    share_a = amplitude_share(a, k);
+    low = varactor_cap[i][k] + share_v * (varactor_cap[i + 1][k] - varactor_cap[i][k]);
+    high = varactor_cap[i][k + 1] + share_v * (varactor_cap[i + 1][k + 1] - varactor_cap[i][k + 1]);
+    return low + share_a * (high - low);
+  endfunction
+
+  // tank equations
+
+  // inductor loss as a parallel conductance
+  function automatic real inductor_conductance(input real omega);
+    return series_resistance / (series_resistance ** 2 + (omega * inductance) ** 2);
+  endfunction
+
+  // tank capacitance for a band, vtune and swing
+  function automatic real tank_capacitance(input integer units_on, input real vtune_nominal, input real a);
+    return fixed_cap + at_amplitude(PARASITIC_CAP, a)
+           + units_on * at_amplitude(UNIT_ON_CAP, a) + (3 - units_on) * at_amplitude(UNIT_OFF_CAP, a)
+           + varactor_at(vtune_nominal, a);
+  endfunction
+
+  // Net conductance across the tank. The core's tables are read at the swing scaled by the
+  // tail current, because a current-limited pair's conductance falls as I / a.
+  function automatic real net_conductance(input integer units_on, input real a, input real scale, input real omega);
+    return at_amplitude(CORE_CONDUCTANCE, a / scale)
+           + units_on * (at_amplitude(UNIT_ON_CONDUCTANCE, a) - at_amplitude(UNIT_OFF_CONDUCTANCE, a))
+           + inductor_conductance(omega);
+  endfunction
+
+  // resonance of the lossy tank, with the series loss in L's parallel equivalent
+  function automatic real lossy_resonance(input real c);
+    real square;
+    square = (1.0 - series_resistance ** 2 * c / inductance) / (inductance * c);
+    if (square <= 0.0) $fatal(1, "haulo_vco: the tank's loss leaves no resonance at %g F", c);
+    return $sqrt(square);
+  endfunction
+
+  // Groszkowski's shift: the swing's harmonics store energy in the capacitance, so the
+  // fundamental settles below the tank's resonance by half the weighted harmonic power.
+  function automatic real harmonic_shift(input real a, input real scale, input real omega, input real c);
+    real h3, h5;
+    h3 = scale * at_amplitude(HARMONIC3, a / scale) / (a * omega * c * (3.0 - 1.0 / 3.0));
+    h5 = scale * at_amplitude(HARMONIC5, a / scale) / (a * omega * c * (5.0 - 1.0 / 5.0));
+    return 1.0 - 0.5 * (8.0 * h3 * h3 + 24.0 * h5 * h5);
+  endfunction
+
+  function automatic logic known(input logic bit_value);
+    return bit_value === 1'b0 || bit_value === 1'b1;
+  endfunction
+
+  // solve the swing and frequency for the present inputs
+  task automatic settle_operating_point;
+    real supply, tail_current, scale, vtune_nominal, omega, low, high, middle, small_signal;
+    integer units_on;
+
+    supply = vdd - vss;
+    units_on = (band0 === 1'b1 ? 1 : 0) + (band1 === 1'b1 ? 2 : 0);
+
+    // follow the supply through the tail resistor and the var_bias taps
+    tail_current = (supply - tail_knee) / tail_resistance;
+    scale = tail_current / tail_current_nominal;
+    vtune_nominal = supply > 0.0 ? (vtune - vss) * supply_nominal / supply : 0.0;
+
+    // no oscillation without tail current or with unknown band bits
+    amplitude = 0.0;
+    tank_common = vdd;
+    output_common = vdd;
+    output_gain = 0.0;
+    capacitance = tank_capacitance(units_on, vtune_nominal, amplitude_grid[0]);
+    frequency = lossy_resonance(capacitance) / (2.0 * PI);
+    growth_rate = 0.0;
+    if (scale <= 0.0 || !known(band0) || !known(band1)) return;
+
+    // iterate the swing, the capacitance and the frequency
+    omega = lossy_resonance(capacitance);
+    for (int iteration = 0; iteration < ITERATIONS; iteration++) begin
+      low = amplitude_grid[0] * scale;
+      high = amplitude_grid[amplitude_points - 1] * scale;
+      if (net_conductance(units_on, low, scale, omega) >= 0.0) return;
+      if (net_conductance(units_on, high, scale, omega) < 0.0)
+        $fatal(1, "haulo_vco: the swing lies beyond the amplitude table's %g V", high);
+      for (int k = 0; k < BISECTIONS; k++) begin
+        middle = 0.5 * (low + high);
+        if (net_conductance(units_on, middle, scale, omega) < 0.0) low = middle;
+        else high = middle;
+      end
+      amplitude = 0.5 * (low + high);
+      capacitance = tank_capacitance(units_on, vtune_nominal, amplitude);
+      omega = lossy_resonance(capacitance);
+      omega = omega * harmonic_shift(amplitude, scale, omega, capacitance);
+    end
+    frequency = omega / (2.0 * PI);
+
+    // growth from the tank's thermal noise at the small-signal rate
+    small_signal = net_conductance(units_on, amplitude_grid[0] * scale, scale, omega);
+    growth_rate = -small_signal / (2.0 * capacitance);
+    seed_amplitude = $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / capacitance);
+
+    // common modes of the tank and the buffer
+    tank_common = vdd - tail_current * series_resistance / 4.0;
+    output_common = tank_common - at_amplitude(BUFFER_DROP, amplitude);
+    output_gain = at_amplitude(BUFFER_GAIN, amplitude);
+  endtask
+
+  // envelope from the seed to the steady swing, van der Pol's solution
+  function automatic real envelope(input real since_ns);
+    real ratio;
+    if (since_ns < 0.0 || amplitude <= 0.0) return 0.0;
+    ratio = (amplitude / seed_amplitude) ** 2 - 1.0;
+    if (ratio <= 0.0) return amplitude;
+    return amplitude / $sqrt(1.0 + ratio * $exp(-2.0 * growth_rate * since_ns * 1e-9));
+  endfunction
+
+  // sine at the eight steps of a period, exactly zero at the crossings
+  function automatic real step_sine(input integer k);
+    case (k)
+      0, 4: return 0.0;
+      1, 3: return 0.70710678118654752;
+      2: return 1.0;
+      5, 7: return -0.70710678118654752;
+      default: return -1.0;
+    endcase
+  endfunction
+
+  // outputs
+
+  task automatic stand_still;
+    tp <= vdd;
+    tn <= vdd;
+    outp <= vdd;
+    outn <= vdd;
+  endtask
+
+  task automatic drive(input real a, input real sine);
+    tp <= tank_common + 0.5 * a * sine;
+    tn <= tank_common - 0.5 * a * sine;
+    outp <= output_common + 0.5 * output_gain * a * sine;
+    outn <= output_common - 0.5 * output_gain * a * sine;
+  endtask
+
+  // mark the operating point stale when an input moves
+  always @(vtune, vdd, vss, band0, band1) operating_point_stale = 1'b1;
+
+  // count en edges, and stop at once when en falls
+  always @(en) begin
+    enable_count = enable_count + 1;
+    if (en === 1'b1) enable_time = $realtime;
+    else stand_still();
+  end
+
+  // oscillator
+
+  // Each step advances the phase by an eighth of a period at the present frequency. The
+  // steps are timed from an absolute schedule, so the 1 fs rounding never accumulates.
+  initial begin : oscillator
+    integer count, phase;
+    real next_step;
+
+    read_parameter_file();
+    stand_still();
+    forever begin
+      wait (en === 1'b1);
+      count = enable_count;
+
+      // hold still while the bias settles
+      if (enable_time + bias_delay > $realtime) #(enable_time + bias_delay - $realtime);
+      if (enable_count == count) begin
+        if (operating_point_stale) begin
+          settle_operating_point();
+          operating_point_stale = 1'b0;
+        end
+        phase = 0;
+        next_step = $realtime;
+        while (enable_count == count) begin
+          if (operating_point_stale) begin
+            settle_operating_point();
+            operating_point_stale = 1'b0;
+          end
+          drive(envelope($realtime - enable_time - bias_delay), step_sine(phase));
+          next_step = next_step + 1e9 / (frequency * STEPS);
+          #(next_step - $realtime);
+          phase = (phase + 1) % STEPS;
+        end
+      end
+    end
+  end
+
+endmodule
