@@ -1,0 +1,101 @@
+"""Model bench cases"""
+
+import math
+
+import numpy as np
+
+BANDS = ("00", "01", "10", "11")
+
+# a tank with every table flat, so its answers have closed forms
+INDUCTANCE = 4e-9
+RESISTANCE = 6.0
+CAPACITANCE = 1.0e-12
+AMPLITUDES = (0.04, 0.5, 1.0, 1.5, 2.0, 2.5)
+VTUNES = (0.2, 0.9, 1.6)
+SMALL_SIGNAL_S = 8e-3
+SLOPE_S_V = 5e-3
+BIAS_DELAY_NS = 30.0
+TAIL_CURRENT_A = 3e-3
+TAIL_KNEE_V = 0.8
+SUPPLY_V = 1.8
+
+
+def sine_drive(frequency, amplitude, conductance, capacitance, step=2e-12, periods=30):
+    """Return time, voltage and the current of a conductance and capacitance across it."""
+    time = np.arange(0.0, periods / frequency, step)
+    omega = 2 * math.pi * frequency
+    voltage = amplitude * np.sin(omega * time)
+    current = conductance * voltage + capacitance * amplitude * omega * np.cos(omega * time)
+    return time, voltage, current
+
+
+def write_wrdata(path, columns):
+    """Write columns in the layout of ngspice wrdata with vector names; complex ones twice."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    header = "".join(f" {name:<15}" for name in names)
+    np.savetxt(path, np.column_stack(data), fmt=" %.10e", delimiter=" ", header=header, comments="")
+
+
+def flat_parameters(harmonic3_slope=0.0, varactor_slope=0.0, capacitance=CAPACITANCE):
+    """Return (name, value) pairs of a tank whose capacitance does not move with the swing.
+
+    The core's conductance is -SMALL_SIGNAL_S + SLOPE_S_V * a, its third-harmonic current
+    harmonic3_slope * a, and the varactor falls by varactor_slope F per V of vtune."""
+    pairs = [("supply_v", SUPPLY_V), ("temperature_c", 27.0), ("inductance_h", INDUCTANCE),
+             ("series_resistance_ohm", RESISTANCE), ("fixed_cap_f", 0.5 * capacitance),
+             ("tail_current_a", TAIL_CURRENT_A), ("tail_knee_v", TAIL_KNEE_V),
+             ("tail_resistance_ohm", (SUPPLY_V - TAIL_KNEE_V) / TAIL_CURRENT_A),
+             ("bias_delay_ns", BIAS_DELAY_NS), ("amplitude_points", len(AMPLITUDES)),
+             ("vtune_points", len(VTUNES))]
+    middle = SUPPLY_V / 2
+    for k, amplitude in enumerate(AMPLITUDES):
+        pairs += [(f"amplitude_v[{k}]", amplitude),
+                  (f"core_conductance_s[{k}]", -SMALL_SIGNAL_S + SLOPE_S_V * amplitude),
+                  (f"parasitic_cap_f[{k}]", 0.1 * capacitance),
+                  (f"harmonic3_a[{k}]", harmonic3_slope * amplitude),
+                  (f"harmonic5_a[{k}]", 0.0),
+                  (f"unit_on_cap_f[{k}]", 0.1 * capacitance),
+                  (f"unit_off_cap_f[{k}]", 0.0),
+                  (f"unit_on_conductance_s[{k}]", 0.0),
+                  (f"unit_off_conductance_s[{k}]", 0.0),
+                  (f"buffer_gain[{k}]", 0.8),
+                  (f"buffer_drop_v[{k}]", 0.7)]
+    for i, vtune in enumerate(VTUNES):
+        pairs.append((f"vtune_v[{i}]", vtune))
+        for k in range(len(AMPLITUDES)):
+            pairs.append((f"varactor_cap_f[{i}][{k}]", 0.1 * capacitance - varactor_slope * (vtune - middle)))
+    return pairs
+
+
+def band_capacitance(code, capacitance=CAPACITANCE):
+    """Return the flat tank's capacitance in a band at mid vtune: 0.7 C plus 0.1 C a unit."""
+    units = int(code[1]) + 2 * int(code[0])
+    return 0.7 * capacitance + 0.1 * capacitance * units
+
+
+def lossy_frequency(capacitance):
+    """Return the resonance of the flat tank with its series loss."""
+    square = (1 - RESISTANCE ** 2 * capacitance / INDUCTANCE) / (INDUCTANCE * capacitance)
+    return math.sqrt(square) / (2 * math.pi)
+
+
+def steady_amplitude(frequency, scale=1.0):
+    """Return the swing where the linear core conductance meets the inductor's loss."""
+    omega = 2 * math.pi * frequency
+    loss = RESISTANCE / (RESISTANCE ** 2 + (omega * INDUCTANCE) ** 2)
+    return scale * (SMALL_SIGNAL_S - loss) / SLOPE_S_V
+
+
+def write_parameter_file(path, pairs, comment="synthetic test tank"):
+    with open(path, "w") as handle:
+        handle.write(f"# {comment}\n")
+        for name, value in pairs:
+            handle.write(f"{name} {value!r}\n")
