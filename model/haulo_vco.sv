@@ -14,6 +14,7 @@ module haulo_vco (
   localparam real STARTUP_LEVEL = 0.4;
   localparam integer STEPS = 8;
   localparam integer MAX_POINTS = 64;
+  localparam integer MAX_FREQUENCIES = 32;
   localparam integer ITERATIONS = 8;
   localparam integer BISECTIONS = 48;
 
@@ -41,9 +42,12 @@ module haulo_vco (
   // parameters
   real supply_nominal, temperature, inductance, series_resistance, fixed_cap;
   real tail_current_nominal, tail_knee, tail_resistance, bias_delay;
-  integer amplitude_points, vtune_points;
+  integer amplitude_points, frequency_points, vtune_points;
   real amplitude_grid[MAX_POINTS];
   real amplitude_table[TABLES][MAX_POINTS];
+  real frequency_grid[MAX_FREQUENCIES];
+  real cap_shift[MAX_FREQUENCIES];
+  real conductance_shift[MAX_FREQUENCIES];
   real vtune_grid[MAX_POINTS];
   real varactor_cap[MAX_POINTS][MAX_POINTS];
 
@@ -65,11 +69,11 @@ module haulo_vco (
     return 0.0;
   endfunction
 
-  function automatic integer count_parameter(input string name);
+  function automatic integer count_parameter(input string name, input integer most);
     real value;
     value = parameter_value(name);
-    if (value < 2 || value > MAX_POINTS || value != $rtoi(value))
-      $fatal(1, "haulo_vco: %s = %g is not a point count from 2 to %0d", name, value, MAX_POINTS);
+    if (value < 2 || value > most || value != $rtoi(value))
+      $fatal(1, "haulo_vco: %s = %g is not a point count from 2 to %0d", name, value, most);
     return $rtoi(value);
   endfunction
 
@@ -113,7 +117,7 @@ module haulo_vco (
       $fatal(1, "haulo_vco: %s: inductance, tail current, tail resistance and supply must be positive", parameter_path);
 
     // tables over amplitude
-    amplitude_points = count_parameter("amplitude_points");
+    amplitude_points = count_parameter("amplitude_points", MAX_POINTS);
     for (int k = 0; k < amplitude_points; k++) begin
       amplitude_grid[k] = parameter_value($sformatf("amplitude_v[%0d]", k));
       if (k > 0 && amplitude_grid[k] <= amplitude_grid[k - 1])
@@ -122,8 +126,18 @@ module haulo_vco (
         amplitude_table[which][k] = parameter_value($sformatf("%s[%0d]", table_names[which], k));
     end
 
+    // core's shift with frequency
+    frequency_points = count_parameter("frequency_points", MAX_FREQUENCIES);
+    for (int j = 0; j < frequency_points; j++) begin
+      frequency_grid[j] = parameter_value($sformatf("frequency_hz[%0d]", j));
+      if (j > 0 && frequency_grid[j] <= frequency_grid[j - 1])
+        $fatal(1, "haulo_vco: %s: frequency_hz does not rise at %0d", parameter_path, j);
+      cap_shift[j] = parameter_value($sformatf("core_cap_shift_f[%0d]", j));
+      conductance_shift[j] = parameter_value($sformatf("core_conductance_shift_s[%0d]", j));
+    end
+
     // varactor C-V over vtune and amplitude
-    vtune_points = count_parameter("vtune_points");
+    vtune_points = count_parameter("vtune_points", MAX_POINTS);
     for (int i = 0; i < vtune_points; i++) begin
       vtune_grid[i] = parameter_value($sformatf("vtune_v[%0d]", i));
       if (i > 0 && vtune_grid[i] <= vtune_grid[i - 1])
@@ -135,7 +149,11 @@ module haulo_vco (
 
   // interpolate the tables
 
-  // Both grids clamp at their ends, so vtune outside the range holds its end capacitance.
+  // Every grid clamps at its ends, so vtune outside the range holds its end capacitance.
+  function automatic real clamp_share(input real share);
+    return share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share);
+  endfunction
+
   function automatic integer amplitude_interval(input real a);
     integer k;
     k = 0;
@@ -144,9 +162,7 @@ module haulo_vco (
   endfunction
 
   function automatic real amplitude_share(input real a, input integer k);
-    real share;
-    share = (a - amplitude_grid[k]) / (amplitude_grid[k + 1] - amplitude_grid[k]);
-    return share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share);
+    return clamp_share((a - amplitude_grid[k]) / (amplitude_grid[k + 1] - amplitude_grid[k]));
   endfunction
 
   function automatic real at_amplitude(input integer which, input real a);
@@ -162,13 +178,25 @@ module haulo_vco (
     real share_v, share_a, low, high;
     i = 0;
     while (i < vtune_points - 2 && v > vtune_grid[i + 1]) i = i + 1;
-    share_v = (v - vtune_grid[i]) / (vtune_grid[i + 1] - vtune_grid[i]);
-    share_v = share_v < 0.0 ? 0.0 : (share_v > 1.0 ? 1.0 : share_v);
+    share_v = clamp_share((v - vtune_grid[i]) / (vtune_grid[i + 1] - vtune_grid[i]));
     k = amplitude_interval(a);
     share_a = amplitude_share(a, k);
     low = varactor_cap[i][k] + share_v * (varactor_cap[i + 1][k] - varactor_cap[i][k]);
     high = varactor_cap[i][k + 1] + share_v * (varactor_cap[i + 1][k + 1] - varactor_cap[i][k + 1]);
     return low + share_a * (high - low);
+  endfunction
+
+  // The core's shift from its amplitude tables at the frequency f. The tank's common mode
+  // resonates near twice the oscillation frequency and moves the core's capacitance and
+  // conductance by a few femtofarads and a few percent across the bands.
+  function automatic real shift_at(input logic conductance, input real f);
+    integer j;
+    real share;
+    j = 0;
+    while (j < frequency_points - 2 && f > frequency_grid[j + 1]) j = j + 1;
+    share = clamp_share((f - frequency_grid[j]) / (frequency_grid[j + 1] - frequency_grid[j]));
+    if (conductance) return conductance_shift[j] + share * (conductance_shift[j + 1] - conductance_shift[j]);
+    return cap_shift[j] + share * (cap_shift[j + 1] - cap_shift[j]);
   endfunction
 
   // tank equations
@@ -178,9 +206,10 @@ module haulo_vco (
     return series_resistance / (series_resistance ** 2 + (omega * inductance) ** 2);
   endfunction
 
-  // tank capacitance for a band, vtune and swing
-  function automatic real tank_capacitance(input integer units_on, input real vtune_nominal, input real a);
-    return fixed_cap + at_amplitude(PARASITIC_CAP, a)
+  // tank capacitance for a band, vtune, swing and frequency
+  function automatic real tank_capacitance(input integer units_on, input real vtune_nominal, input real a,
+                                           input real omega);
+    return fixed_cap + at_amplitude(PARASITIC_CAP, a) + shift_at(1'b0, omega / (2.0 * PI))
            + units_on * at_amplitude(UNIT_ON_CAP, a) + (3 - units_on) * at_amplitude(UNIT_OFF_CAP, a)
            + varactor_at(vtune_nominal, a);
   endfunction
@@ -188,7 +217,7 @@ module haulo_vco (
   // Net conductance across the tank. The core's tables are read at the swing scaled by the
   // tail current, because a current-limited pair's conductance falls as I / a.
   function automatic real net_conductance(input integer units_on, input real a, input real scale, input real omega);
-    return at_amplitude(CORE_CONDUCTANCE, a / scale)
+    return at_amplitude(CORE_CONDUCTANCE, a / scale) + shift_at(1'b1, omega / (2.0 * PI))
            + units_on * (at_amplitude(UNIT_ON_CONDUCTANCE, a) - at_amplitude(UNIT_OFF_CONDUCTANCE, a))
            + inductor_conductance(omega);
   endfunction
@@ -232,13 +261,14 @@ module haulo_vco (
     tank_common = vdd;
     output_common = vdd;
     output_gain = 0.0;
-    capacitance = tank_capacitance(units_on, vtune_nominal, amplitude_grid[0]);
-    frequency = lossy_resonance(capacitance) / (2.0 * PI);
+    omega = PI * (frequency_grid[0] + frequency_grid[frequency_points - 1]);
+    capacitance = tank_capacitance(units_on, vtune_nominal, amplitude_grid[0], omega);
+    omega = lossy_resonance(capacitance);
+    frequency = omega / (2.0 * PI);
     growth_rate = 0.0;
     if (scale <= 0.0 || !known(band0) || !known(band1)) return;
 
     // iterate the swing, the capacitance and the frequency
-    omega = lossy_resonance(capacitance);
     for (int iteration = 0; iteration < ITERATIONS; iteration++) begin
       low = amplitude_grid[0] * scale;
       high = amplitude_grid[amplitude_points - 1] * scale;
@@ -251,7 +281,7 @@ module haulo_vco (
         else high = middle;
       end
       amplitude = 0.5 * (low + high);
-      capacitance = tank_capacitance(units_on, vtune_nominal, amplitude);
+      capacitance = tank_capacitance(units_on, vtune_nominal, amplitude, omega);
       omega = lossy_resonance(capacitance);
       omega = omega * harmonic_shift(amplitude, scale, omega, capacitance);
     end

@@ -19,15 +19,21 @@ MODEL_SOURCES = ("model/haulo_vco.sv", "model/haulo_vco_tb.sv")
 
 # Drive amplitudes, differential peak in V. The first one reads the small-signal
 # conductance for the start-up, the rest span the swings of every corner and band.
-# Steps of 0.1 V keep the tables' linear interpolation within a fraction of a femtofarad
-# where the core's capacitance turns over with the swing.
-AMPLITUDES = (0.04,) + tuple(round(0.3 + 0.1 * k, 2) for k in range(16)) + (2.0, 2.2)
+# Steps of 0.1 V below 1.2 V keep the tables' linear interpolation within a fraction of
+# a femtofarad where the core's capacitance turns over with the swing.
+AMPLITUDES = (0.04,) + tuple(round(0.3 + 0.1 * k, 2) for k in range(10)) + (1.4, 1.6, 1.8, 2.0, 2.2)
+
+# The tank's common mode resonates near twice the oscillation frequency, which moves the
+# core's capacitance by several femtofarads across the bands. The core is therefore also
+# read at one swing over frequencies from just below band 11 to just above band 00.
+FREQUENCY_POINTS = 11
+FREQUENCY_MARGIN = 0.03
 VTUNE_STEP = 0.1
 VTUNE_MARGIN = 0.2
 
 # Each drive runs until its AC-coupled nodes have settled and is read over its last
 # periods, with the periods before as a check that nothing still drifts.
-CORE_PERIODS = 12
+CORE_PERIODS = 10
 CORE_RUN = 14e-9
 CORE_STEP = "2p"
 BLOCK_PERIODS = 8
@@ -157,9 +163,9 @@ vcfix cp 0 dc 0 ac 1
 
 # core with buffer and divider load
 
-def core_circuit(settings):
+def core_circuit(settings, title):
     """Return the core deck's circuit at code 00 and mid vtune, driven across the tank."""
-    return deck_head("Core drive", settings) + """\
+    return deck_head(title, settings) + """\
 .param amp=0 fd=2.44e9
 
 * supplies
@@ -192,75 +198,118 @@ xdiv outp outn vdiv 0 cml_div_load
 """
 
 
-def drive_frequency(settings, folder, inductance, resistance):
-    """Return the small-signal resonance of the core with the inductor, code 00, mid vtune."""
-    text = core_circuit(settings) + control(["op", "ac lin 281 1.6e9 3.0e9", "wrdata core_ac.txt i(vdrv)"])
+def drive_frequencies(settings, folder, inductance, resistance):
+    """Return the small-signal resonances of the core with the inductor at codes 11 and 00.
+
+    Code 11 is estimated from code 00 with three band units' step added."""
+    text = core_circuit(settings, "Core and band unit small-signal") + """\
+* band unit on and off across their own drives
+xbias_unit en vb1_unit vb2_unit vb3_unit vboff_unit vdd 0 var_bias
+vtpon tpon 0 dc {vdd} ac 0.5
+vtnon tnon 0 dc {vdd} ac 0.5 180
+vgon gon 0 {vdd}
+vbon bon 0 0
+xon tpon tnon gon bon 0 band_unit
+vtpoff tpoff 0 dc {vdd} ac 0.5
+vtnoff tnoff 0 dc {vdd} ac 0.5 180
+vgoff goff 0 0
+xoff tpoff tnoff goff vboff_unit 0 band_unit
+
+""" + control(["op", "ac lin 281 1.6e9 3.0e9",
+               "wrdata core_ac.txt i(vdrv) i(vtpon) i(vtnon) i(vtpoff) i(vtnoff)"])
     run_ngspice(folder, "core_ac", text)
-    columns = model_fit.read_wrdata(os.path.join(folder, "core_ac.txt"))
-    frequency = model_fit.column(columns, "frequency").real
-    frequency_0 = model_fit.resonance(frequency, -model_fit.column(columns, "i(vdrv)"))
-    progress(f"small-signal resonance at code 00 and mid vtune: {frequency_0 / 1e9:.4f} GHz")
-    return frequency_0
+    path = os.path.join(folder, "core_ac.txt")
+    columns = model_fit.read_wrdata(path)
+    frequency = model_fit.column(columns, "frequency", path).real
+
+    # find code 00's resonance and the tank's capacitance there
+    upper = model_fit.resonance(frequency, -model_fit.column(columns, "i(vdrv)", path))
+    omega = 2 * math.pi * upper
+    tank = -model_fit.series_admittance(upper, inductance, resistance).imag / omega
+
+    # add three units' step for code 11
+    step = 0.5 * (model_fit.column(columns, "i(vtnon)", path) - model_fit.column(columns, "i(vtpon)", path)
+                  - model_fit.column(columns, "i(vtnoff)", path) + model_fit.column(columns, "i(vtpoff)", path))
+    unit_step = float(np.interp(upper, frequency, step.imag)) / omega
+    if unit_step <= 0:
+        raise ModelError(f"{path}: the band unit's on state adds {unit_step:.4g} F")
+    lower = upper * math.sqrt(tank / (tank + 3 * unit_step))
+    progress(f"small-signal resonance at mid vtune: {upper / 1e9:.4f} GHz at code 00, "
+             f"{lower / 1e9:.4f} GHz at code 11")
+    return lower, upper
+
+
+def core_runs(settings, folder, name, points):
+    """Drive the core at each (frequency, amplitude) point and return the file of each."""
+    lines = []
+    for n, (frequency, amplitude) in enumerate(points):
+        start = CORE_RUN - 2 * CORE_PERIODS / frequency - 0.1e-9
+        lines += [f"alterparam fd={frequency:.6e}", f"alterparam amp={amplitude:.6f}", "reset",
+                  f"tran {CORE_STEP} {CORE_RUN:.4e} {start:.4e} {CORE_STEP}",
+                  f"wrdata {name}_{n}.txt v(tp) v(tn) i(vdrv) v(outp) v(outn) v(xcore.tail) i(vind)",
+                  "destroy all"]
+    run_ngspice(folder, name, core_circuit(settings, "Core drive") + control(lines))
+    return [os.path.join(folder, f"{name}_{n}.txt") for n in range(len(points))]
 
 
 def core_drive(settings, folder, frequency, inductance, resistance):
-    """Return the core's large-signal tables over the drive amplitudes."""
-    start = CORE_RUN - 2 * CORE_PERIODS / frequency - 0.1e-9
-    lines = [f"alterparam fd={frequency:.6e}"]
-    for k, amplitude in enumerate(AMPLITUDES):
-        lines += [f"alterparam amp={amplitude}", "reset",
-                  f"tran {CORE_STEP} {CORE_RUN:.4e} {start:.4e} {CORE_STEP}",
-                  f"wrdata core_{k}.txt v(tp) v(tn) i(vdrv) v(outp) v(outn) v(xcore.tail) i(vind)",
-                  "destroy all"]
-    run_ngspice(folder, "core_drive", core_circuit(settings) + control(lines))
-
-    # read each amplitude over the last periods
+    """Return the core's large-signal rows over the drive amplitudes at one frequency."""
+    paths = core_runs(settings, folder, "core_swing", [(frequency, amplitude) for amplitude in AMPLITUDES])
     series = model_fit.series_admittance(frequency, inductance, resistance)
-    table = []
-    for k, amplitude in enumerate(AMPLITUDES):
-        path = os.path.join(folder, f"core_{k}.txt")
-        columns = model_fit.read_wrdata(path)
-        t = model_fit.column(columns, "time", path)
-        tp = model_fit.column(columns, "v(tp)", path)
-        tn = model_fit.column(columns, "v(tn)", path)
-        current = -model_fit.column(columns, "i(vdrv)", path)
-        differential = tp - tn
-        output = model_fit.column(columns, "v(outp)", path) - model_fit.column(columns, "v(outn)", path)
-        stop = t[-1]
+    return [core_point(path, frequency, amplitude, series) for path, amplitude in zip(paths, AMPLITUDES)]
 
-        # take the inductor's series branch off the admittance
-        y = model_fit.admittance(t, differential, current, frequency, stop, CORE_PERIODS) - series
-        earlier = model_fit.admittance(t, differential, current, frequency,
-                                       stop - CORE_PERIODS / frequency, CORE_PERIODS) - series
-        capacitance = model_fit.susceptance_capacitance(y, frequency)
-        drift = abs(capacitance / model_fit.susceptance_capacitance(earlier, frequency) - 1)
-        if drift > SETTLE_TOLERANCE:
-            raise ModelError(f"{path}: core capacitance still drifts by {drift * 100:.2f} % between windows")
 
-        # read the harmonics, the buffer and the bias
-        v1 = abs(model_fit.harmonic(t, differential, frequency, 1, stop, CORE_PERIODS))
-        inside = t >= stop - CORE_PERIODS / frequency
-        common = 0.5 * (tp + tn)
-        outputs = 0.5 * (model_fit.column(columns, "v(outp)", path) + model_fit.column(columns, "v(outn)", path))
-        row = {
-            "amplitude": v1,
-            "conductance": y.real,
-            "capacitance": capacitance,
-            "harmonic3": abs(model_fit.harmonic(t, current, frequency, 3, stop, CORE_PERIODS)),
-            "harmonic5": abs(model_fit.harmonic(t, current, frequency, 5, stop, CORE_PERIODS)),
-            "buffer_gain": abs(model_fit.harmonic(t, output, frequency, 1, stop, CORE_PERIODS)) / v1,
-            "buffer_drop": float(np.mean(common[inside]) - np.mean(outputs[inside])),
-            "tail_current": float(np.mean(model_fit.column(columns, "i(vind)", path)[inside])),
-            "tail_voltage": float(np.mean(model_fit.column(columns, "v(xcore.tail)", path)[inside])),
-            "common": float(np.mean(common[inside])),
-        }
-        if abs(v1 / amplitude - 1) > 0.01:
-            raise ModelError(f"{path}: drive reads {v1:.4f} V, set to {amplitude} V")
-        progress(f"core at {amplitude:.2f} V: {row['conductance'] * 1e3:.4f} mS, "
-                 f"{capacitance * 1e15:.2f} fF, harmonics {row['harmonic3'] * 1e3:.3f} and "
-                 f"{row['harmonic5'] * 1e3:.3f} mA, buffer gain {row['buffer_gain']:.3f}")
-        table.append(row)
-    return table
+def core_sweep(settings, folder, frequencies, amplitude, inductance, resistance):
+    """Return the core's large-signal rows over the drive frequencies at one swing."""
+    paths = core_runs(settings, folder, "core_frequency", [(frequency, amplitude) for frequency in frequencies])
+    return [core_point(path, frequency, amplitude, model_fit.series_admittance(frequency, inductance, resistance))
+            for path, frequency in zip(paths, frequencies)]
+
+
+def core_point(path, frequency, amplitude, series):
+    """Read one core drive over its last periods."""
+    columns = model_fit.read_wrdata(path)
+    t = model_fit.column(columns, "time", path)
+    tp = model_fit.column(columns, "v(tp)", path)
+    tn = model_fit.column(columns, "v(tn)", path)
+    current = -model_fit.column(columns, "i(vdrv)", path)
+    differential = tp - tn
+    output = model_fit.column(columns, "v(outp)", path) - model_fit.column(columns, "v(outn)", path)
+    stop = t[-1]
+
+    # take the inductor's series branch off the admittance
+    y = model_fit.admittance(t, differential, current, frequency, stop, CORE_PERIODS) - series
+    earlier = model_fit.admittance(t, differential, current, frequency,
+                                   stop - CORE_PERIODS / frequency, CORE_PERIODS) - series
+    capacitance = model_fit.susceptance_capacitance(y, frequency)
+    drift = abs(capacitance / model_fit.susceptance_capacitance(earlier, frequency) - 1)
+    if drift > SETTLE_TOLERANCE:
+        raise ModelError(f"{path}: core capacitance still drifts by {drift * 100:.2f} % between windows")
+
+    # read the harmonics, the buffer and the bias
+    v1 = abs(model_fit.harmonic(t, differential, frequency, 1, stop, CORE_PERIODS))
+    if abs(v1 / amplitude - 1) > 0.01:
+        raise ModelError(f"{path}: drive reads {v1:.4f} V, set to {amplitude} V")
+    inside = t >= stop - CORE_PERIODS / frequency
+    common = 0.5 * (tp + tn)
+    outputs = 0.5 * (model_fit.column(columns, "v(outp)", path) + model_fit.column(columns, "v(outn)", path))
+    row = {
+        "frequency": frequency,
+        "amplitude": amplitude,
+        "conductance": y.real,
+        "capacitance": capacitance,
+        "harmonic3": abs(model_fit.harmonic(t, current, frequency, 3, stop, CORE_PERIODS)),
+        "harmonic5": abs(model_fit.harmonic(t, current, frequency, 5, stop, CORE_PERIODS)),
+        "buffer_gain": abs(model_fit.harmonic(t, output, frequency, 1, stop, CORE_PERIODS)) / v1,
+        "buffer_drop": float(np.mean(common[inside]) - np.mean(outputs[inside])),
+        "tail_current": float(np.mean(model_fit.column(columns, "i(vind)", path)[inside])),
+        "tail_voltage": float(np.mean(model_fit.column(columns, "v(xcore.tail)", path)[inside])),
+        "common": float(np.mean(common[inside])),
+    }
+    progress(f"core at {frequency / 1e9:.4f} GHz and {amplitude:.2f} V: {row['conductance'] * 1e3:.4f} mS, "
+             f"{capacitance * 1e15:.2f} fF, harmonics {row['harmonic3'] * 1e3:.3f} and "
+             f"{row['harmonic5'] * 1e3:.3f} mA, buffer gain {row['buffer_gain']:.3f}")
+    return row
 
 
 # band unit on and off
@@ -294,7 +343,7 @@ vgoff goff 0 0
 xoff tpoff tnoff goff vboff 0 band_unit
 
 """
-    start = BLOCK_RUN - 2 * BLOCK_PERIODS / frequency - 0.1e-9
+    start = BLOCK_RUN - BLOCK_PERIODS / frequency - 0.1e-9
     lines = [f"alterparam fd={frequency:.6e}"]
     for k, amplitude in enumerate(AMPLITUDES):
         lines += [f"alterparam amp={amplitude}", "reset",
@@ -409,7 +458,7 @@ xcore tp tn vtune band0 band1 en vdd 0 vco_core
 
 # parameter file
 
-def parameters(settings, inductance, resistance, fixed, core, unit, cv, grid, delay):
+def parameters(settings, inductance, resistance, fixed, core, unit, sweep, cv, grid, delay):
     """Return the model's parameters as (name, value) pairs."""
     middle = settings["vdd"] / 2
     small = core[0]
@@ -424,6 +473,7 @@ def parameters(settings, inductance, resistance, fixed, core, unit, cv, grid, de
         ("tail_resistance_ohm", small["tail_voltage"] / small["tail_current"]),
         ("bias_delay_ns", delay * 1e9),
         ("amplitude_points", len(AMPLITUDES)),
+        ("frequency_points", len(sweep)),
         ("vtune_points", len(grid)),
     ]
     for k, amplitude in enumerate(AMPLITUDES):
@@ -445,6 +495,15 @@ def parameters(settings, inductance, resistance, fixed, core, unit, cv, grid, de
             (f"buffer_gain[{k}]", row["buffer_gain"]),
             (f"buffer_drop_v[{k}]", row["buffer_drop"]),
         ]
+
+    # shift of the core with frequency, against its amplitude tables at the sweep's swing
+    for j, row in enumerate(sweep):
+        reference_cap = float(np.interp(row["amplitude"], AMPLITUDES, [point["capacitance"] for point in core]))
+        reference_conductance = float(np.interp(row["amplitude"], AMPLITUDES, [point["conductance"] for point in core]))
+        pairs += [(f"frequency_hz[{j}]", row["frequency"]),
+                  (f"core_cap_shift_f[{j}]", row["capacitance"] - reference_cap),
+                  (f"core_conductance_shift_s[{j}]", row["conductance"] - reference_conductance)]
+
     for i, point in enumerate(grid):
         pairs.append((f"vtune_v[{i}]", point))
         for k in range(len(AMPLITUDES)):
@@ -554,15 +613,22 @@ def main(argv=None):
 
     # simulate the blocks
     inductance, resistance, fixed = passives(settings, folder)
-    frequency = drive_frequency(settings, folder, inductance, resistance)
-    core = core_drive(settings, folder, frequency, inductance, resistance)
-    unit = units(settings, folder, frequency)
+    lowest, highest = drive_frequencies(settings, folder, inductance, resistance)
+    core = core_drive(settings, folder, highest, inductance, resistance)
+    unit = units(settings, folder, highest)
     grid = vtune_grid(settings["vdd"])
-    cv = varactor(settings, folder, frequency, grid)
+    cv = varactor(settings, folder, highest, grid)
     delay = bias_delay(settings, folder)
 
+    # sweep the core's frequency at band 00's swing
+    swing = model_fit.loss_amplitude(AMPLITUDES, [row["conductance"] for row in core],
+                                     model_fit.series_admittance(highest, inductance, resistance).real)
+    progress(f"band 00's swing from the core's conductance: {swing:.3f} V")
+    frequencies = np.linspace(lowest * (1 - FREQUENCY_MARGIN), highest * (1 + FREQUENCY_MARGIN), FREQUENCY_POINTS)
+    sweep = core_sweep(settings, folder, frequencies, swing, inductance, resistance)
+
     # write and print the parameters
-    pairs = parameters(settings, inductance, resistance, fixed, core, unit, cv, grid, delay)
+    pairs = parameters(settings, inductance, resistance, fixed, core, unit, sweep, cv, grid, delay)
     parameter_path = os.path.join(folder, "model_params.txt")
     model_fit.write_parameters(parameter_path, pairs,
                                [f"Haulo model parameters at {settings['SIGNOFF_CORNER']}, from the model bench's block runs"])

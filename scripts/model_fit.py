@@ -124,6 +124,21 @@ def resonance(frequency, admittance_values):
     return frequency[k] + share * (frequency[k + 1] - frequency[k])
 
 
+def loss_amplitude(amplitudes, conductances, loss):
+    """Return the amplitude where a falling negative conductance meets a loss, interpolated."""
+    net = np.asarray(conductances) + loss
+    if net.size != len(amplitudes) or net.size < 2:
+        raise ModelError("conductance table and amplitudes differ in length")
+    if net[0] >= 0:
+        raise ModelError(f"no gain: the smallest drive leaves {net[0]:.4g} S")
+    turns = np.flatnonzero((net[:-1] < 0) & (net[1:] >= 0))
+    if turns.size == 0:
+        raise ModelError(f"the loss is met beyond the largest drive, {amplitudes[-1]} V")
+    k = turns[0]
+    share = -net[k] / (net[k + 1] - net[k])
+    return amplitudes[k] + share * (amplitudes[k + 1] - amplitudes[k])
+
+
 def trace_frequency(time, differential, start, stop, least=20):
     """Return the frequency from rising zero crossings inside a window, and their count."""
     crossings = tuning.rising_crossings(time, differential)

@@ -80,6 +80,24 @@ def test_resonance_of_known_tank():
         model_fit.resonance(frequency, 1j * omega * 1e-12)
 
 
+# swing where the core meets the loss
+
+@pytest.mark.parametrize("loss", [2.5e-3, 3.3e-3])
+def test_loss_amplitude_of_linear_core(loss):
+    print(f"meeting a loss of {loss * 1e3} mS")
+    amplitudes = [0.04, 0.5, 1.0, 1.5, 2.0]
+    conductances = [-6e-3 + 2e-3 * amplitude for amplitude in amplitudes]
+    assert model_fit.loss_amplitude(amplitudes, conductances, loss) == pytest.approx((6e-3 - loss) / 2e-3, rel=1e-9)
+
+
+def test_loss_amplitude_without_crossing_fails():
+    print("asking for a swing the table cannot give")
+    with pytest.raises(model_fit.ModelError, match="no gain"):
+        model_fit.loss_amplitude([0.1, 1.0], [-1e-3, -0.5e-3], 2e-3)
+    with pytest.raises(model_fit.ModelError, match="beyond"):
+        model_fit.loss_amplitude([0.1, 1.0], [-5e-3, -4e-3], 1e-3)
+
+
 # frequency from a trace
 
 @pytest.mark.parametrize("frequency", [2.3e9, 2.6e9])
@@ -268,6 +286,18 @@ def test_model_frequency_and_swing(tmp_path, model_binary, band):
     assert figures["f_model_ghz"] * 1e9 == pytest.approx(expected, rel=1e-5)
     assert figures["swing_vppd"] == pytest.approx(2 * model_cases.steady_amplitude(expected), rel=1e-4)
     assert figures["out_vppd"] == pytest.approx(0.8 * figures["swing_vppd"], rel=1e-6)
+
+
+@pytest.mark.parametrize("band", ["00", "11"])
+def test_model_reads_core_shift_at_its_frequency(tmp_path, model_binary, band):
+    print(f"shifting the core by 50 fF across the frequency table in band {band}")
+    path = tmp_path / "params.txt"
+    model_cases.write_parameter_file(path, model_cases.flat_parameters(cap_shift=50e-15))
+    result, figures = run_model(model_binary, path, band)
+    assert result.returncode == 0, result.stdout + result.stderr
+    expected = model_cases.shifted_frequency(band, 50e-15)
+    assert figures["f_model_ghz"] * 1e9 == pytest.approx(expected, rel=1e-5)
+    assert abs(expected / model_cases.lossy_frequency(model_cases.band_capacitance(band)) - 1) > 2e-3
 
 
 def test_model_harmonic_shift(tmp_path, model_binary):

@@ -11,6 +11,7 @@ INDUCTANCE = 4e-9
 RESISTANCE = 6.0
 CAPACITANCE = 1.0e-12
 AMPLITUDES = (0.04, 0.5, 1.0, 1.5, 2.0, 2.5)
+FREQUENCIES = (2.0e9, 3.5e9)
 VTUNES = (0.2, 0.9, 1.6)
 SMALL_SIGNAL_S = 8e-3
 SLOPE_S_V = 5e-3
@@ -44,17 +45,21 @@ def write_wrdata(path, columns):
     np.savetxt(path, np.column_stack(data), fmt=" %.10e", delimiter=" ", header=header, comments="")
 
 
-def flat_parameters(harmonic3_slope=0.0, varactor_slope=0.0, capacitance=CAPACITANCE):
+def flat_parameters(harmonic3_slope=0.0, varactor_slope=0.0, cap_shift=0.0, capacitance=CAPACITANCE):
     """Return (name, value) pairs of a tank whose capacitance does not move with the swing.
 
     The core's conductance is -SMALL_SIGNAL_S + SLOPE_S_V * a, its third-harmonic current
-    harmonic3_slope * a, and the varactor falls by varactor_slope F per V of vtune."""
+    harmonic3_slope * a, the varactor falls by varactor_slope F per V of vtune, and the
+    core's capacitance shifts by +cap_shift at the lowest frequency and -cap_shift at the highest."""
     pairs = [("supply_v", SUPPLY_V), ("temperature_c", 27.0), ("inductance_h", INDUCTANCE),
              ("series_resistance_ohm", RESISTANCE), ("fixed_cap_f", 0.5 * capacitance),
              ("tail_current_a", TAIL_CURRENT_A), ("tail_knee_v", TAIL_KNEE_V),
              ("tail_resistance_ohm", (SUPPLY_V - TAIL_KNEE_V) / TAIL_CURRENT_A),
              ("bias_delay_ns", BIAS_DELAY_NS), ("amplitude_points", len(AMPLITUDES)),
-             ("vtune_points", len(VTUNES))]
+             ("frequency_points", len(FREQUENCIES)), ("vtune_points", len(VTUNES))]
+    for j, frequency in enumerate(FREQUENCIES):
+        pairs += [(f"frequency_hz[{j}]", frequency), (f"core_cap_shift_f[{j}]", cap_shift * (1 - 2 * j)),
+                  (f"core_conductance_shift_s[{j}]", 0.0)]
     middle = SUPPLY_V / 2
     for k, amplitude in enumerate(AMPLITUDES):
         pairs += [(f"amplitude_v[{k}]", amplitude),
@@ -79,6 +84,16 @@ def band_capacitance(code, capacitance=CAPACITANCE):
     """Return the flat tank's capacitance in a band at mid vtune: 0.7 C plus 0.1 C a unit."""
     units = int(code[1]) + 2 * int(code[0])
     return 0.7 * capacitance + 0.1 * capacitance * units
+
+
+def shifted_frequency(code, cap_shift):
+    """Return the flat tank's frequency with the core's shift interpolated at that frequency."""
+    frequency = lossy_frequency(band_capacitance(code))
+    low, high = FREQUENCIES
+    for _ in range(100):
+        share = min(max((frequency - low) / (high - low), 0.0), 1.0)
+        frequency = lossy_frequency(band_capacitance(code) + cap_shift * (1 - 2 * share))
+    return frequency
 
 
 def lossy_frequency(capacitance):
