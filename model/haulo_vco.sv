@@ -11,7 +11,6 @@ module haulo_vco (
 
   localparam real PI = 3.14159265358979323846;
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam real STARTUP_LEVEL = 0.4;
   localparam integer STEPS = 8;
   localparam integer MAX_POINTS = 64;
   localparam integer MAX_FREQUENCIES = 32;
@@ -53,7 +52,7 @@ module haulo_vco (
 
   // operating point
   real amplitude, frequency, capacitance, growth_rate, seed_amplitude;
-  real tank_common, output_common, output_gain, startup_delay;
+  real tank_common, output_common, output_gain;
   logic operating_point_stale = 1'b1;
 
   // enable state
@@ -239,6 +238,7 @@ module haulo_vco (
     return 1.0 - 0.5 * (8.0 * h3 * h3 + 24.0 * h5 * h5);
   endfunction
 
+  // known logic level
   function automatic logic known(input logic bit_value);
     return bit_value === 1'b0 || bit_value === 1'b1;
   endfunction
@@ -335,7 +335,10 @@ module haulo_vco (
   endtask
 
   // mark the operating point stale when an input moves
-  always @(vtune, vdd, vss, band0, band1) operating_point_stale = 1'b1;
+  always @(vtune, vdd, vss, band0, band1) begin
+    operating_point_stale = 1'b1;
+    if (en !== 1'b1) stand_still();
+  end
 
   // count en edges, and stop at once when en falls
   always @(en) begin
@@ -361,10 +364,6 @@ module haulo_vco (
       // hold still while the bias settles
       if (enable_time + bias_delay > $realtime) #(enable_time + bias_delay - $realtime);
       if (enable_count == count) begin
-        if (operating_point_stale) begin
-          settle_operating_point();
-          operating_point_stale = 1'b0;
-        end
         phase = 0;
         next_step = $realtime;
         while (enable_count == count) begin
