@@ -231,6 +231,8 @@ module haulo_vco (
 
   // Groszkowski's shift: the swing's harmonics store energy in the capacitance, so the
   // fundamental settles below the tank's resonance by half the weighted harmonic power.
+  // The tables hold only the harmonic current in phase with a conductance, because the
+  // large-signal capacitance already holds the nonlinear capacitance's part.
   function automatic real harmonic_shift(input real a, input real scale, input real omega, input real c);
     real h3, h5;
     h3 = scale * at_amplitude(HARMONIC3, a / scale) / (a * omega * c * (3.0 - 1.0 / 3.0));

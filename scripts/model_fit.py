@@ -84,6 +84,19 @@ def harmonic(time, signal, frequency, order, stop, periods):
     return 2.0 / (stop - start) * np.trapezoid(values * np.exp(-1j * omega * window), window)
 
 
+def conductive_harmonic(time, voltage, current, frequency, order, stop, periods):
+    """Return the amplitude of a current harmonic in phase with a memoryless conductance's.
+
+    A conductance i(v) driven by V sin(wt) gives harmonics in sin(n wt); a nonlinear
+    capacitance gives them in cos(n wt). The harmonic is referred to the voltage's phase
+    and its conductive part returned."""
+    v1 = harmonic(time, voltage, frequency, 1, stop, periods)
+    if abs(v1) == 0:
+        raise ModelError("no drive voltage at the fundamental")
+    unit = v1 / abs(v1)
+    return abs((harmonic(time, current, frequency, order, stop, periods) / unit ** order).real)
+
+
 def admittance(time, voltage, current, frequency, stop, periods):
     """Return the fundamental admittance, current over voltage, over the window."""
     v1 = harmonic(time, voltage, frequency, 1, stop, periods)

@@ -51,6 +51,19 @@ def test_third_harmonic_of_known_sum():
     assert abs(model_fit.harmonic(time, signal, frequency, 1, time[-1], 15)) == pytest.approx(1.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("phase", [0.0, 1.0])
+def test_conductive_harmonic_leaves_capacitive_part_out(phase):
+    print(f"splitting a cubic conductance from a cubic charge, drive phase {phase} rad")
+    frequency, amplitude, g3, c3 = 2.0e9, 1.2, 2e-3, 3e-13
+    time = np.arange(0.0, 20 / frequency, 1e-12)
+    voltage = amplitude * np.sin(2 * math.pi * frequency * time + phase)
+    current = g3 * voltage ** 3 + c3 * np.gradient(voltage ** 3, time)
+    found = model_fit.conductive_harmonic(time, voltage, current, frequency, 3, time[-1], 15)
+    assert found == pytest.approx(g3 * amplitude ** 3 / 4, rel=1e-3)
+    total = abs(model_fit.harmonic(time, current, frequency, 3, time[-1], 15))
+    assert total > 2 * found
+
+
 def test_window_outside_trace_fails():
     print("asking for more periods than the trace holds")
     time, voltage, current = model_cases.sine_drive(2.5e9, 1.0, 0.0, 1e-12, periods=10)
