@@ -1,5 +1,7 @@
 // Band selection by frequency counting
 
+`timescale 1ns/1ps
+
 module band_select #(
     parameter int WINDOW = 64,
     parameter int SETTLE = 8
