@@ -63,6 +63,18 @@ def parse_figures(lines, names):
     return figures
 
 
+def parse_margin(lines):
+    """Return the least margin in MHz between a passing target and its band's nearer edge."""
+    values = [match.group(2) for match in map(FIGURE.match, lines)
+              if match and match.group(1) == "least_margin_mhz"]
+    if len(values) != 1:
+        raise BenchError(f"least_margin_mhz printed {len(values)} times")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"least_margin_mhz is not a number: {values[0]!r}") from None
+
+
 def compile_bench(sources, output):
     """Compile a bench with Icarus, and stop on an error."""
     for source in sources:
@@ -162,6 +174,7 @@ def main():
         # search at every corner
         totals = dict.fromkeys(CORNER_FIGURES, 0)
         summary = []
+        margins = []
         for name, vdd in corners:
             print(f"== searches at {name}, vdd {vdd:.2f} V, {params[name]}", flush=True)
             arguments = [bench, f"+haulo_params={params[name]}", f"+vdd={vdd}", f"+corner={name}"]
@@ -169,13 +182,14 @@ def main():
                 arguments.append(f"+step_mhz={options.step_mhz}")
             lines = run_bench(arguments, os.path.join(out, f"{name}.log"), options.timeout)
             figures = parse_figures(lines, CORNER_FIGURES)
+            margins.append(parse_margin(lines))
             if figures["checks"] == 0:
                 raise BenchError(f"{name}: no target inside the union")
             for key in CORNER_FIGURES:
                 totals[key] += figures[key]
             summary.append(f"{name}: {figures['checks']} checks, {figures['outside_checks']} "
                            f"outside the union, {figures['gap_targets']} in gaps, "
-                           f"{figures['failures']} failed")
+                           f"{figures['failures']} failed, least margin {margins[-1]:.1f} MHz")
     except BenchError as error:
         print(f"band_select_bench: {error}", file=sys.stderr, flush=True)
         return 1
@@ -186,6 +200,7 @@ def main():
         print(line)
     print(f"checks = {totals['checks']}")
     print(f"failures = {totals['failures']}")
+    print(f"least_margin_mhz = {min(margins):.1f}")
     print(f"unknown_outputs = {unknown_outputs}")
     return 0
 

@@ -57,7 +57,7 @@ def expected_checks():
     low = min(ends[0] for ends in BANDS.values())
     high = max(ends[1] for ends in BANDS.values())
     count = int((high - low + 2 * BEYOND_GHZ) / STEP_GHZ + 1e-9) + 1
-    targets = [low - BEYOND_GHZ + index * STEP_GHZ for index in range(count)]
+    targets = [low - BEYOND_GHZ + (index + 0.5) * STEP_GHZ for index in range(count)]
     for band_low, band_high in BANDS.values():
         targets += [band_low - EDGE_GHZ, band_low + EDGE_GHZ, band_high - EDGE_GHZ, band_high + EDGE_GHZ]
     targets.sort()
@@ -85,6 +85,22 @@ def test_figures_missing_or_garbled(lines, message):
     print(f"reading a run whose figures are wrong: {message}")
     with pytest.raises(band_select_bench.BenchError, match=message):
         band_select_bench.parse_figures(lines, band_select_bench.CORNER_FIGURES)
+
+
+def test_margin_known_answer():
+    print("reading the least margin of a corner's run")
+    assert band_select_bench.parse_margin(["checks = 3", "least_margin_mhz = 12.5"]) == 12.5
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["checks = 3"], "printed 0 times"),
+    (["least_margin_mhz = 1.0", "least_margin_mhz = 2.0"], "printed 2 times"),
+    (["least_margin_mhz = wide"], "not a number"),
+])
+def test_margin_missing_or_garbled(lines, message):
+    print(f"reading a run whose margin is wrong: {message}")
+    with pytest.raises(band_select_bench.BenchError, match=message):
+        band_select_bench.parse_margin(lines)
 
 
 def test_corners_of_the_project():
@@ -127,7 +143,8 @@ def test_known_bands(tmp_path):
     write_model(tmp_path / "model")
     result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL)
     assert result.returncode == 0, result.stderr
-    assert figures == {"checks": str(expected_checks()), "failures": "0", "unknown_outputs": "0"}
+    assert figures == {"checks": str(expected_checks()), "failures": "0", "least_margin_mhz": "1.0",
+                       "unknown_outputs": "0"}
     assert "band 00: 2.4710..2.6400 GHz" in result.stdout
 
 

@@ -84,6 +84,7 @@ module band_select_tb;
     int outside_checks = 0;
     int gap_targets = 0;
     int failures = 0;
+    real least_margin_hz = 1.0e9;
 
     // Measure the tank frequency over rising crossings, and stop if the tank is silent.
     task automatic measure(output real frequency);
@@ -191,6 +192,7 @@ module band_select_tb;
         bit         failed;
         string      verdict;
         int         count;
+        real        margin_hz;
 
         count = to_count(frequency);
         search(count, chosen, finished, began);
@@ -213,6 +215,11 @@ module band_select_tb;
             checks++;
             failed = !reaches(chosen, frequency);
             verdict = failed ? "FAIL, outside the chosen band" : "inside";
+            if (!failed) begin
+                margin_hz = frequency - low_hz[chosen];
+                if (high_hz[chosen] - frequency < margin_hz) margin_hz = high_hz[chosen] - frequency;
+                if (margin_hz < least_margin_hz) least_margin_hz = margin_hz;
+            end
         end else if (frequency < union_low) begin
             outside_checks++;
             failed = chosen != 2'b11;
@@ -272,8 +279,9 @@ module band_select_tb;
         rst_n = 1'b1;
         repeat (4) @(negedge clk_ref);
 
-        // sweep the targets across the union and beyond both ends
-        first_hz = union_low - BEYOND_HZ;
+        // Sweep the targets across the union and beyond both ends. The grid is offset by half
+        // a step, so that no grid target lands on the union's lower edge itself.
+        first_hz = union_low - BEYOND_HZ + 0.5 * step_mhz * 1.0e6;
         grid_points = $rtoi((union_high - union_low + 2.0 * BEYOND_HZ) / (step_mhz * 1.0e6)) + 1;
         for (int index = 0; index < grid_points; index++)
             targets_hz.push_back(first_hz + index * step_mhz * 1.0e6);
@@ -301,6 +309,7 @@ module band_select_tb;
 
         $display("%s: %0d targets inside the union, %0d outside it, %0d in gaps, %0d failed",
                  corner, checks, outside_checks, gap_targets, failures);
+        $display("least_margin_mhz = %.1f", least_margin_hz / 1.0e6);
         $display("checks = %0d", checks);
         $display("outside_checks = %0d", outside_checks);
         $display("gap_targets = %0d", gap_targets);
