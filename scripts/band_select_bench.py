@@ -64,15 +64,17 @@ def parse_figures(lines, names):
 
 
 def parse_margin(lines):
-    """Return the least margin in MHz between a passing target and its band's nearer edge."""
+    """Return the least distance in MHz between a band switch and the end of its overlap."""
     values = [match.group(2) for match in map(FIGURE.match, lines)
-              if match and match.group(1) == "least_margin_mhz"]
-    if len(values) != 1:
-        raise BenchError(f"least_margin_mhz printed {len(values)} times")
+              if match and match.group(1) == "switch_margin_mhz"]
+    if not values:
+        return None
+    if len(values) > 1:
+        raise BenchError(f"switch_margin_mhz printed {len(values)} times")
     try:
         return float(values[0])
     except ValueError:
-        raise BenchError(f"least_margin_mhz is not a number: {values[0]!r}") from None
+        raise BenchError(f"switch_margin_mhz is not a number: {values[0]!r}") from None
 
 
 def compile_bench(sources, output):
@@ -187,9 +189,11 @@ def main():
                 raise BenchError(f"{name}: no target inside the union")
             for key in CORNER_FIGURES:
                 totals[key] += figures[key]
+            switch = "no band switch" if margins[-1] is None else \
+                f"switches at least {margins[-1]:.1f} MHz inside the overlaps"
             summary.append(f"{name}: {figures['checks']} checks, {figures['outside_checks']} "
                            f"outside the union, {figures['gap_targets']} in gaps, "
-                           f"{figures['failures']} failed, least margin {margins[-1]:.1f} MHz")
+                           f"{figures['failures']} failed, {switch}")
     except BenchError as error:
         print(f"band_select_bench: {error}", file=sys.stderr, flush=True)
         return 1
@@ -200,7 +204,8 @@ def main():
         print(line)
     print(f"checks = {totals['checks']}")
     print(f"failures = {totals['failures']}")
-    print(f"least_margin_mhz = {min(margins):.1f}")
+    if None not in margins:
+        print(f"switch_margin_mhz = {min(margins):.1f}")
     print(f"unknown_outputs = {unknown_outputs}")
     return 0
 

@@ -88,17 +88,17 @@ def test_figures_missing_or_garbled(lines, message):
 
 
 def test_margin_known_answer():
-    print("reading the least margin of a corner's run")
-    assert band_select_bench.parse_margin(["checks = 3", "least_margin_mhz = 12.5"]) == 12.5
+    print("reading the switch margin of a corner's run")
+    assert band_select_bench.parse_margin(["checks = 3", "switch_margin_mhz = 12.5"]) == 12.5
+    assert band_select_bench.parse_margin(["checks = 3", "no band switch inside the union"]) is None
 
 
 @pytest.mark.parametrize("lines, message", [
-    (["checks = 3"], "printed 0 times"),
-    (["least_margin_mhz = 1.0", "least_margin_mhz = 2.0"], "printed 2 times"),
-    (["least_margin_mhz = wide"], "not a number"),
+    (["switch_margin_mhz = 1.0", "switch_margin_mhz = 2.0"], "printed 2 times"),
+    (["switch_margin_mhz = wide"], "not a number"),
 ])
-def test_margin_missing_or_garbled(lines, message):
-    print(f"reading a run whose margin is wrong: {message}")
+def test_margin_garbled(lines, message):
+    print(f"reading a run whose switch margin is wrong: {message}")
     with pytest.raises(band_select_bench.BenchError, match=message):
         band_select_bench.parse_margin(lines)
 
@@ -143,9 +143,18 @@ def test_known_bands(tmp_path):
     write_model(tmp_path / "model")
     result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL)
     assert result.returncode == 0, result.stderr
-    assert figures == {"checks": str(expected_checks()), "failures": "0", "least_margin_mhz": "1.0",
-                       "unknown_outputs": "0"}
+    margin = float(figures.pop("switch_margin_mhz"))
+    assert figures == {"checks": str(expected_checks()), "failures": "0", "unknown_outputs": "0"}
     assert "band 00: 2.4710..2.6400 GHz" in result.stdout
+
+    # one switch between each pair of neighbouring bands, inside their overlap
+    switches = re.findall(r"switch from band (\d\d) to (\d\d) near ([\d.]+) GHz, "
+                          r"overlap ([\d.]+)\.\.([\d.]+) GHz", result.stdout)
+    assert [(lower, upper) for lower, upper, *_ in switches] == [("11", "10"), ("10", "01"), ("01", "00")]
+    for lower, upper, switch, low, high in switches:
+        assert BANDS[upper][0] < float(switch) < BANDS[lower][1]
+        assert margin <= 1000 * min(float(switch) - float(low), float(high) - float(switch)) + 0.1
+    assert margin > 5.0
 
 
 @needs_icarus
@@ -155,6 +164,7 @@ def test_skewed_bands_fail(tmp_path):
     result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL)
     assert result.returncode == 0, result.stderr
     assert int(figures["failures"]) > 0
+    assert float(figures["switch_margin_mhz"]) < 0
 
     # each verdict agrees with the printed range
     verdicts = TARGET_LINE.findall(result.stdout)

@@ -84,7 +84,13 @@ module band_select_tb;
     int outside_checks = 0;
     int gap_targets = 0;
     int failures = 0;
-    real least_margin_hz = 1.0e9;
+
+    // band switches along the sweep
+    int         switches = 0;
+    real        switch_margin_hz = 1.0e9;
+    real        previous_hz;
+    logic [1:0] previous_band;
+    bit         previous_inside = 1'b0;
 
     // Measure the tank frequency over rising crossings, and stop if the tank is silent.
     task automatic measure(output real frequency);
@@ -192,6 +198,7 @@ module band_select_tb;
         bit         failed;
         string      verdict;
         int         count;
+        real        switch_hz;
         real        margin_hz;
 
         count = to_count(frequency);
@@ -215,11 +222,6 @@ module band_select_tb;
             checks++;
             failed = !reaches(chosen, frequency);
             verdict = failed ? "FAIL, outside the chosen band" : "inside";
-            if (!failed) begin
-                margin_hz = frequency - low_hz[chosen];
-                if (high_hz[chosen] - frequency < margin_hz) margin_hz = high_hz[chosen] - frequency;
-                if (margin_hz < least_margin_hz) least_margin_hz = margin_hz;
-            end
         end else if (frequency < union_low) begin
             outside_checks++;
             failed = chosen != 2'b11;
@@ -239,6 +241,26 @@ module band_select_tb;
         else
             $display("target %.4f GHz, count %0d, band %b %.4f..%.4f GHz, %s", frequency / 1.0e9,
                      count, chosen, low_hz[chosen] / 1.0e9, high_hz[chosen] / 1.0e9, verdict);
+
+        // Place a band switch midway between two neighbouring targets, and measure it
+        // against the overlap of the two bands, where it must lie.
+        if (inside_union && finished && ^chosen !== 1'bx) begin
+            if (previous_inside && chosen != previous_band) begin
+                switch_hz = 0.5 * (previous_hz + frequency);
+                margin_hz = high_hz[previous_band] - switch_hz;
+                if (switch_hz - low_hz[chosen] < margin_hz) margin_hz = switch_hz - low_hz[chosen];
+                if (margin_hz < switch_margin_hz) switch_margin_hz = margin_hz;
+                switches++;
+                $display("switch from band %b to %b near %.4f GHz, overlap %.4f..%.4f GHz, %.1f MHz inside",
+                         previous_band, chosen, switch_hz / 1.0e9, low_hz[chosen] / 1.0e9,
+                         high_hz[previous_band] / 1.0e9, margin_hz / 1.0e6);
+            end
+            previous_inside = 1'b1;
+            previous_hz = frequency;
+            previous_band = chosen;
+        end else begin
+            previous_inside = 1'b0;
+        end
 
         // Reset a search that hung, so the next target starts clean.
         if (!finished) begin
@@ -309,7 +331,10 @@ module band_select_tb;
 
         $display("%s: %0d targets inside the union, %0d outside it, %0d in gaps, %0d failed",
                  corner, checks, outside_checks, gap_targets, failures);
-        $display("least_margin_mhz = %.1f", least_margin_hz / 1.0e6);
+        if (switches > 0)
+            $display("switch_margin_mhz = %.1f", switch_margin_hz / 1.0e6);
+        else
+            $display("no band switch inside the union");
         $display("checks = %0d", checks);
         $display("outside_checks = %0d", outside_checks);
         $display("gap_targets = %0d", gap_targets);
