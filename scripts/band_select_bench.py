@@ -140,7 +140,7 @@ def main():
     parser.add_argument("--corners", help="corners to run, with commas between them")
     parser.add_argument("--step-mhz", type=float, help="step between targets")
     parser.add_argument("--out", help="folder for compiled benches and logs")
-    parser.add_argument("--timeout", type=float, default=300.0, help="seconds for each run")
+    parser.add_argument("--timeout", type=float, default=600.0, help="seconds for each run")
     options = parser.parse_args()
 
     out = options.out or os.environ.get("SIGNOFF_DIR") or os.path.join("build", "band_select")

@@ -204,34 +204,36 @@ module band_select_tb;
         count = to_count(frequency);
         search(count, chosen, finished, began);
 
+        // tally the target by where it lies
         inside_union = 1'b0;
         for (int code = 0; code < 4; code++)
             if (reaches(code, frequency)) inside_union = 1'b1;
+        if (inside_union)
+            checks++;
+        else if (frequency < union_low || frequency > union_high)
+            outside_checks++;
+        else
+            gap_targets++;
 
-        failed = 1'b0;
+        // judge the search
+        failed = 1'b1;
         if (!began) begin
-            failed = 1'b1;
             verdict = "FAIL, the search did not begin";
         end else if (!finished) begin
-            failed = 1'b1;
             verdict = $sformatf("FAIL, done did not rise within %0d cycles", DONE_LIMIT);
         end else if (^chosen === 1'bx) begin
-            failed = 1'b1;
             verdict = "FAIL, unknown band";
         end else if (inside_union) begin
-            checks++;
             failed = !reaches(chosen, frequency);
             verdict = failed ? "FAIL, outside the chosen band" : "inside";
         end else if (frequency < union_low) begin
-            outside_checks++;
             failed = chosen != 2'b11;
             verdict = failed ? "FAIL, below the union but not band 11" : "below the union";
         end else if (frequency > union_high) begin
-            outside_checks++;
             failed = chosen != 2'b00;
             verdict = failed ? "FAIL, above the union but not band 00" : "above the union";
         end else begin
-            gap_targets++;
+            failed = 1'b0;
             verdict = "in a gap between bands, not judged";
         end
         if (failed) failures++;
