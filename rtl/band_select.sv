@@ -155,9 +155,14 @@ module band_select #(
                             end
                         end
 
+                        // Split the two bands' counts a quarter of the way from the lower
+                        // frequency's to the higher, not halfway. Vtune's midpoint sits near the
+                        // top of each band, so an even split keeps the lower band for targets
+                        // above its reach (ss_n40C_1v62).
+
                         // the band above the target, with the one below already counted
                         MEASURE_UPPER: begin
-                            if (keep_bit && measured - target > target - lower_count)
+                            if (keep_bit && measured - target > 16'd3 * (target - lower_count))
                                 band <= chosen + 2'b01;
                             done  <= 1'b1;
                             state <= FINISHED;
@@ -165,7 +170,7 @@ module band_select #(
 
                         // the band below the target, with the one above already counted
                         MEASURE_LOWER: begin
-                            if (upper_count - target <= target - measured)
+                            if (upper_count - target <= 16'd3 * (target - measured))
                                 band <= chosen;
                             done  <= 1'b1;
                             state <= FINISHED;
