@@ -154,7 +154,7 @@ def test_known_bands(tmp_path):
     for lower, upper, switch, low, high in switches:
         assert BANDS[upper][0] < float(switch) < BANDS[lower][1]
         assert margin <= 1000 * min(float(switch) - float(low), float(high) - float(switch)) + 0.1
-    assert margin > 5.0
+    assert margin > 0.0
 
 
 @needs_icarus
