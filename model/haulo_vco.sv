@@ -2,7 +2,9 @@
 
 `timescale 1ns/1fs
 
-module haulo_vco (
+module haulo_vco #(
+  parameter integer STEPS = 8
+) (
   output real tp, tn, outp, outn,
   input real vtune,
   input logic band0, band1, en,
@@ -11,7 +13,6 @@ module haulo_vco (
 
   localparam real PI = 3.14159265358979323846;
   localparam real BOLTZMANN = 1.380649e-23;
-  localparam integer STEPS = 8;
   localparam integer MAX_POINTS = 64;
   localparam integer MAX_FREQUENCIES = 32;
   localparam integer ITERATIONS = 8;
@@ -309,15 +310,10 @@ module haulo_vco (
     return amplitude / $sqrt(1.0 + ratio * $exp(-2.0 * growth_rate * since_ns * 1e-9));
   endfunction
 
-  // sine at the eight steps of a period, exactly zero at the crossings
+  // sine at the steps of a period, exactly zero at the crossings
   function automatic real step_sine(input integer k);
-    case (k)
-      0, 4: return 0.0;
-      1, 3: return 0.70710678118654752;
-      2: return 1.0;
-      5, 7: return -0.70710678118654752;
-      default: return -1.0;
-    endcase
+    if (k == 0 || 2 * k == STEPS) return 0.0;
+    return $sin(2.0 * PI * k / STEPS);
   endfunction
 
   // outputs
@@ -357,6 +353,7 @@ module haulo_vco (
     integer count, phase;
     real next_step;
 
+    if (STEPS < 4 || STEPS % 4 != 0) $fatal(1, "haulo_vco: STEPS = %0d is not a multiple of 4", STEPS);
     read_parameter_file();
     stand_still();
     forever begin

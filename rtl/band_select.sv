@@ -29,12 +29,25 @@ module band_select #(
         end
     end
 
+    // release the reset in step with the reference clock
+    logic [1:0] reset_sync;
+    logic       ref_rst_n;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign ref_rst_n = reset_sync[1];
+
     // two-stage synchroniser into the reference domain
     logic [15:0] gray_meta;
     logic [15:0] gray_sync;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
         end else begin
@@ -81,8 +94,8 @@ module band_select #(
     // A higher code adds capacitance, so a count at or above the target keeps the bit.
     wire keep_bit = measured >= target;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
             state       <= IDLE;
             step        <= TRY_BIT1;
             timer       <= '0;

@@ -36,7 +36,8 @@ module band_select_tb;
     logic en = 1'b0;
     logic band0, band1;
 
-    haulo_vco vco (
+    // Four output steps a period keep the crossings exact at half the events of the default.
+    haulo_vco #(.STEPS(4)) vco (
         .tp(tp), .tn(tn), .outp(outp), .outn(outn),
         .vtune(vtune), .band0(band0), .band1(band1), .en(en),
         .vdd(vdd), .vss(vss)
@@ -269,6 +270,7 @@ module band_select_tb;
             rst_n = 1'b0;
             repeat (2) @(negedge clk_ref);
             rst_n = 1'b1;
+            repeat (4) @(negedge clk_ref);
         end
     endtask
 

@@ -1,7 +1,9 @@
 // VCO with known band ranges for the bench's tests
 `timescale 1ps/1fs
 
-module haulo_vco (
+module haulo_vco #(
+    parameter integer STEPS = 8
+) (
     output real tp,
     output real tn,
     output real outp,
