@@ -65,7 +65,11 @@ of ``signoff/haulo.toml`` that ``make test`` makes, on 2026-12-25.
      - Model without the tank's parasitic capacitance
      - serious
      - Parasitic term from block benches at each corner
-     - Waits for the model (pending ``model``)
+     - model, every corner: the extracted core driven at code 00 and mid
+       vtune gives the parasitic term (319 fF at small swing at typical), and
+       the worst band agrees within 0.428%, band 11 at ff_n40C_1v98; met.
+       No fault that drops the term is planted; the planted bit-1 driver
+       fault moves the figure to 3.72% at typical
    * - 8
      - Monotonic row decided by measurement noise
      - serious
@@ -102,10 +106,15 @@ of ``signoff/haulo.toml`` that ``make test`` makes, on 2026-12-25.
      - After the search, compare the counts of the two bands either side of
        the target and keep the nearer; the bench checks that the target lies
        inside the chosen band at each corner
-     - Not built yet (pending ``band_select_nearest``). At typical the
-       bands of the extracted core are 2.471 to 2.640, 2.386 to 2.537, 2.307
-       to 2.445 and 2.234 to 2.361 GHz (tuning), a step of about 55% of the
-       band width, so the case holds for this design
+     - band_select, around the model with each corner's parameters: 273
+       targets inside the union and 32 outside, no failure. With an even
+       split between the two counts, 4 targets at ss_n40C_1v62 chose a band
+       whose top lay 1 to 2 MHz below them, because mid vtune sits near the
+       top of each band. The compare now moves to the upper band a quarter of
+       the way up from the lower band's count (see the failures notes). The
+       least margin of a band switch inside its overlap is 8.2 MHz, at
+       ff_085C_1v98, about one count. The planted wrong-bit fault gives 258
+       failures
    * - 13
      - Rows not tied to the extracted core: with 40 fF of wiring, band 00 at
        slow, high cap and 1.62 V falls below 2.50 GHz, which a schematic
@@ -151,7 +160,10 @@ of ``signoff/haulo.toml`` that ``make test`` makes, on 2026-12-25.
      - Supply pushing of about -113 MHz/V through the bias string
      - serious
      - Stated in the datasheet with a supply-noise budget
-     - Waits for the datasheet's pushing bench (pending ``datasheet``)
+     - make record, tuning curves at 1.62, 1.8 and 1.98 V at tt
+       (runs/pushing.md): pushing from -62 to -183 MHz/V, steepest in band 00
+       at vtune 0.9 V. Supply noise of 24 nV/rtHz at 1 MHz alone gives
+       -110 dBc/Hz, and 1 mV of ripple at 1 MHz gives spurs at -21 dBc
    * - 18
      - Divider input pair starved at slow and cold
      - serious

@@ -163,6 +163,31 @@ Layout: vtune riser beside the tn plates
 With the vtune riser 7 um from the varactor's tn plates, gn2 had 0.27 fF less to
 vss than gp2. The riser moved 10 um out, and the halves agree within 0.01 fF.
 
+Band selection kept a band below the target
+--------------------------------------------
+With the final compare split evenly between the two bands' counts, 4 targets at
+ss_n40C_1v62 (2.3592, 2.3629, 2.4616 and 2.4629 GHz) chose a band whose top lay
+1 to 2 MHz below them (band_select bench around the model). At mid vtune each
+band's frequency sits near the top of its range, so the even split favours the
+lower band too long. The compare now moves to the upper band a quarter of the
+way up from the lower band's count, and no target fails at any corner.
+
+Counter too slow at the slow corner
+-----------------------------------
+The stock flow's adder mapping built the 16-bit divider counter as a ripple of
+half adders, which missed the 6.0 ns vco_div period by 1.5 ns at ss_100C_1v60.
+flow/config.mk clears ADDER_MAP_FILE, so ABC maps the adder. It also gives
+ABC_CLOCK_PERIOD_IN_PS, since the flow otherwise read clk_ref's 31.25 ns as
+picoseconds.
+
+Model off with frequency
+------------------------
+The tank's common mode resonates near twice the oscillation frequency, so the
+core's capacitance moves by about 5 fF between band 00 and band 11, and the
+model's first cut, which drove the core at band 00's frequency alone, did not
+see it. The model bench now drives the core over frequency as well and keeps
+the shift as a table.
+
 Varactor gate stress above 1.95 V (open)
 ----------------------------------------
 Segment 3's gate sits near vdd for the top-end slope, so at vtune = 0.2 V with the

@@ -7,7 +7,10 @@ inductor, a fixed cap_mim_m3_1 capacitor, three AC-coupled nfet_01v8 varactor
 segments a side for fine tuning, and an equal-Q binary band bank for four coarse
 bands. A res_high_po tail sets the current, so no bias flicker noise is
 up-converted. Source followers in nfet_01v8_lvt drive the input pair of a CML
-divider.
+divider. A real-number SystemVerilog model stands in for the transistors in a
+PLL simulation, and synthesisable band-selection logic picks the band by
+counting the divided output. The datasheet (doc/datasheet.md) is the user's
+guide.
 
 ```
  vdd ──────────┬──────────────────────────────────────────────┬──────────┐
@@ -37,7 +40,8 @@ The figures below come from one `signoff run signoff/haulo.toml` (the run that
 `layout/vco_core.py` and extracted in the same run, with parasitic capacitance
 and its parallel fingers merged. The inductor, the rails, the buffer and the
 bench-side divider are not drawn and keep estimated wire loads, which is why
-signoff's table labels each row "on the schematic". The model is not built yet.
+signoff's table labels each row "on the schematic". The model row compares the
+model with the whole oscillator on the same netlists.
 
 | Row | Limit | Typical, tt 1.8 V 27 C | Worst corner | Worst |
 |---|---|---|---|---|
@@ -53,6 +57,12 @@ signoff's table labels each row "on the schematic". The model is not built yet.
 | Negative-conductance margin, 30 mismatch samples | at least 2 | not a row | ss_085C_1v62 | 2.58 |
 | Phase noise at 1 MHz, Leeson estimate, dBc/Hz | at most -110 | -113.5 | ss_085C_1v62 | -112.8 |
 | Supply power, buffer included, mW | at most 15 | 8.63 | typical only | 8.63 |
+| Model against transistors at mid vtune, worst band, % | at most 1 | 0.240 | ff_n40C_1v98 | 0.428 |
+| Band selection bench around the model, failures | 0 | 0 | every corner's parameters | 0 |
+| Band selection reset test, unknown outputs | 0 | 0 | one run | 0 |
+| Band selection routing violations | 0 | not a corner row | flow | 0 |
+| Band selection setup slack, ns | at least 0 | not a corner row | slow, 5% derate | 0.549 |
+| Band selection hold slack, ns | at least 0 | not a corner row | fast, 5% derate | 0.107 |
 
 The corners are tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ff_n40C_1v98 and
 ff_085C_1v98 (fast devices against high res and cap). Both ends of the union
@@ -86,7 +96,13 @@ keep the top of vtune alive. Three attempts to move it are recorded in
 `doc/failures.rst`, and both goals stay on the pending list. With en low the IP
 draws 5.2 nA at typical (power run, off_na).
 
-What is not met or not built is listed in `signoff/pending`, which CI prints.
+Four planted faults are each caught in the same run: the tail resistor at ten
+times its length (gm_margin), the second bit-1 unit's gate on the bit-0 driver
+(model_agreement), a varactor bias resistor drawn to the wrong tap (LVS of
+vco_core) and a successive-approximation step that keeps the wrong bit
+(band_select_bench).
+
+What is not met is listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -118,7 +134,8 @@ samples.
 
 ## Use
 
-You need ngspice, Magic, Netgen, KLayout, the sky130A kit under `PDK_ROOT`,
+You need ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD
+with its flow scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`,
 Python 3 with NumPy and pytest, a Python with the klayout module in
 `PYTHON_EXE`, and `signoff`, the project's sign-off tool, which judges the
 benches, the layout and the planted faults against the specification's limits.
@@ -140,7 +157,17 @@ make test
 ```
 
 While designing, `signoff sim signoff/haulo.toml BENCH --corner tt_027C_1v80`
-runs one bench at one corner. Two records run outside CI. `make crossings` runs
+runs one bench at one corner. `make model-params` runs the model bench at the
+five corners and writes model/params, which the band-selection bench reads;
+run it again whenever a cell or the layout changes.
+
+`make record` runs 200 mismatch samples of the startup bench at both slow
+corners at 1.62 V and the tuning bench at every corner and at 1.62 and 1.98 V
+at typical, and writes runs/startup_200.md, runs/startup_200.csv,
+runs/tuning_sweep.csv and runs/pushing.md. It took 68 minutes on 8 cores
+shared with other work (596 s for the tuning sweep, 3462 s for the 400
+start-up samples). `make plots` draws the datasheet's plots from those files,
+and needs matplotlib. Two records run outside CI. `make crossings` runs
 each block's shortest bench once at the crossings of the specification's ranges
 and writes runs/crossings.md. `make modes` ramps the supply from 0 to 1.62 V in
 1 us at both slow corners and writes runs/modes.md; the oscillator starts at
@@ -153,8 +180,11 @@ and writes runs/crossings.md. `make modes` ramps the supply from 0 to 1.62 V in
 | cells/ | one hand-written SPICE subcircuit a file |
 | benches/ | ngspice testbenches and their common fixture |
 | layout/ | the core's klayout.db script, its extraction configuration and the snapshot script |
-| scripts/ | tuning, phase-noise, pair-gm, finger-merge and goal measurements |
+| scripts/ | tuning, phase-noise, pair-gm, finger-merge, model, band-selection, flow, record and goal scripts |
+| model/ | the real-number model, its testbench and its parameters at the five corners |
+| rtl/ | the band-selection logic and its testbenches |
+| flow/ | the band-selection flow script, its constraints and settings |
 | tests/ | tests of the scripts, their cases, and the planted faults |
 | signoff/ | the sign-off configurations, the copied locked limits and the pending list |
-| runs/ | records made outside CI: crossings and the supply ramp |
-| doc/ | design review findings, design failure notes and the layout picture |
+| runs/ | records made outside CI: crossings, the supply ramp, 200 start-up samples, the tuning sweep and supply pushing |
+| doc/ | the datasheet, design review findings, design failure notes and plots |
