@@ -6,7 +6,9 @@ import math
 import os
 import re
 import sys
-import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import configs  # noqa: E402
 
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 RUN_FOLDER = re.compile(r"^(?P<corner>[A-Za-z0-9_]+?)(?:_sample_(?P<sample>\d+))?$")
@@ -20,23 +22,12 @@ class RecordError(Exception):
 
 def read_bounds(config):
     """Return each startup figure's bounds from the configuration's rows and goals."""
+    try:
+        tables = configs.load_with_includes(config)
+    except configs.ConfigError as error:
+        raise RecordError(str(error)) from None
     bounds = {}
-    seen = set()
-
-    def read(path):
-        if path in seen:
-            return
-        seen.add(path)
-        if not os.path.isfile(path):
-            raise RecordError(f"{path}: missing")
-        with open(path, "rb") as handle:
-            try:
-                data = tomllib.load(handle)
-            except tomllib.TOMLDecodeError as error:
-                raise RecordError(f"{path}: {error}") from None
-        if "include" in data:
-            for included in [data["include"]] if isinstance(data["include"], str) else data["include"]:
-                read(included)
+    for data in tables:
         for entry in data.get("spec", []) + data.get("goal", []):
             figure = entry.get("figure", "")
             if not figure.startswith("startup.") or entry.get("stretch"):
@@ -47,8 +38,6 @@ def read_bounds(config):
             for side in ("min", "max"):
                 if side in entry:
                     bounds.setdefault(name, []).append((side, float(entry[side]), label, corners))
-
-    read(config)
     return bounds
 
 

@@ -4,9 +4,9 @@
 import argparse
 import os
 import sys
-import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import configs  # noqa: E402
 import tuning  # noqa: E402
 
 
@@ -16,28 +16,11 @@ class SweepError(Exception):
 
 def read_supplies(config):
     """Return each corner's supply from a configuration and the files it includes."""
-    supplies = {}
-    seen = set()
-
-    def read(path):
-        if path in seen:
-            return
-        seen.add(path)
-        if not os.path.isfile(path):
-            raise SweepError(f"{path}: missing")
-        with open(path, "rb") as handle:
-            try:
-                data = tomllib.load(handle)
-            except tomllib.TOMLDecodeError as error:
-                raise SweepError(f"{path}: {error}") from None
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            read(name)
-        for corner in data.get("corner", []):
-            supplies[corner["name"]] = float(corner["vdd"])
-
-    read(config)
-    return supplies
+    try:
+        tables = configs.load_with_includes(config)
+    except configs.ConfigError as error:
+        raise SweepError(str(error)) from None
+    return {corner["name"]: float(corner["vdd"]) for data in tables for corner in data.get("corner", [])}
 
 
 def sweep(folder, supplies, after):

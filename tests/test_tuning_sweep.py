@@ -69,3 +69,19 @@ def test_unknown_corner(tmp_path):
     write_set(str(tmp_path / "nokit_corner"), 1.8, BANDS)
     code, stdout, stderr = run_sweep(tmp_path)
     assert code != 0 and "not a corner" in stderr
+
+
+def test_corners_through_an_include(sweep_folder):
+    print("running the sweep with an included corner file", flush=True)
+    result = subprocess.run([sys.executable, SCRIPT, str(sweep_folder), "--config",
+                             "tests/cases/tuning_sweep/with_include.toml", "--after", "100e-9"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert any(line.startswith("low_1v62,11,") for line in result.stdout.splitlines())
+
+
+def test_missing_include(sweep_folder):
+    result = subprocess.run([sys.executable, SCRIPT, str(sweep_folder), "--config",
+                             "tests/cases/tuning_sweep/broken_include.toml"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "nowhere.toml: missing" in result.stderr
