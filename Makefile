@@ -3,7 +3,7 @@
 CONFIG   := signoff/haulo.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL  := tt_027C_1v80
-BENCHES  := tuning startup gm_margin phase_noise power varactor_cv var_bias_levels band_unit_cq out_buf_drive
+BENCHES  := tuning startup gm_margin phase_noise power model varactor_cv var_bias_levels band_unit_cq out_buf_drive
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 

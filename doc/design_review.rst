@@ -103,9 +103,11 @@ of ``signoff/haulo.toml`` that ``make test`` makes, on 2026-12-25.
        target: the band step is 50 to 76% of the band width, and only half a
        width lies on one side of the midpoint
      - serious
-     - After the search, compare the counts of the two bands either side of
-       the target and keep the nearer; the bench checks that the target lies
-       inside the chosen band at each corner
+     - After the search, count the two bands either side of the target and
+       keep the nearer, with the split a quarter of the way up from the lower
+       band's count, since mid vtune sits near the top of each band; the
+       bench checks that the target lies inside the chosen band at each
+       corner
      - band_select, around the model with each corner's parameters: 273
        targets inside the union and 32 outside, no failure. With an even
        split between the two counts, 4 targets at ss_n40C_1v62 chose a band

@@ -2,6 +2,7 @@
 """Haulo model bench"""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -610,6 +611,15 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
     progress(f"model bench at {settings['SIGNOFF_CORNER']}, {settings['vdd']} V, {settings['temp']} C")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        return compare(settings, folder, began, pool)
+
+
+def compare(settings, folder, began, pool):
+    """Set the parameters from the block runs, run the model and compare it with the transistors."""
+    # Start the whole oscillator first, in its own ngspice process beside the block runs,
+    # because it needs none of their results and is the longest run.
+    circuit_run = pool.submit(transistors, settings, folder)
 
     # simulate the blocks
     inductance, resistance, fixed = passives(settings, folder)
@@ -639,7 +649,7 @@ def main(argv=None):
 
     # compare the model with the transistors
     model = run_model(settings, folder, parameter_path)
-    circuit = transistors(settings, folder)
+    circuit = circuit_run.result()
     errors, worst = model_fit.band_errors({code: model[code]["f_model_ghz"] * 1e9 for code in BANDS},
                                           {code: circuit[code]["frequency"] for code in BANDS})
 
