@@ -7,7 +7,9 @@ import re
 import subprocess
 import sys
 import threading
-import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import configs  # noqa: E402
 
 DESIGN = "rtl/band_select.sv"
 BENCH = "rtl/tb/band_select_tb.sv"
@@ -25,15 +27,12 @@ class BenchError(Exception):
 
 def read_corners(path):
     """Return the name and supply of every corner in a limits file, in its order."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: missing")
     try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: {error}") from None
+        tables = configs.load_with_includes(path)
+    except configs.ConfigError as error:
+        raise BenchError(str(error)) from None
     corners = []
-    for corner in config.get("corner", []):
+    for corner in (corner for data in tables for corner in data.get("corner", [])):
         name = corner.get("name")
         vdd = corner.get("vdd")
         if not isinstance(name, str) or not isinstance(vdd, (int, float)) or not 1.0 < vdd < 2.5:

@@ -313,14 +313,14 @@ def core_point(path, frequency, amplitude, series):
     return row
 
 
-# band unit on and off
+# blocks driven across the tank
 
-def units(settings, folder, frequency):
-    """Return the band unit's on and off admittance over the drive amplitudes."""
-    text = deck_head("Band unit on and off", settings) + """\
+def block_drive(title, settings):
+    """Return a block deck's head: the supply, the var_bias string and the tank drive."""
+    return deck_head(title, settings) + """\
 .param amp=0 fd=2.44e9
 
-* supply and the off state's bias tap
+* supply and bias string
 vsup vdd 0 {vdd}
 ven en_src 0 {vlogic}
 ren en_src en 1k
@@ -330,6 +330,14 @@ xbias en vb1 vb2 vb3 vboff vdd 0 var_bias
 vtp tp 0 dc {vdd} sin({vdd} {amp/2} {fd})
 vtn tn 0 dc {vdd} sin({vdd} {-amp/2} {fd})
 
+"""
+
+
+# band unit on and off
+
+def units(settings, folder, frequency):
+    """Return the band unit's on and off admittance over the drive amplitudes."""
+    text = block_drive("Band unit on and off", settings) + """\
 * unit on
 vpon tp tpon 0
 vnon tn tnon 0
@@ -375,18 +383,8 @@ xoff tpoff tnoff goff vboff 0 band_unit
 
 def varactor(settings, folder, frequency, grid):
     """Return the varactor's large-signal capacitance over vtune and the drive amplitudes."""
-    text = deck_head("Varactor large-signal C-V", settings) + """\
-.param amp=0 fd=2.44e9
-
-* supply and bias string
-vsup vdd 0 {vdd}
-ven en_src 0 {vlogic}
-ren en_src en 1k
-xbias en vb1 vb2 vb3 vboff vdd 0 var_bias
-
-* tank drive and tuning voltage
-vtp tp 0 dc {vdd} sin({vdd} {amp/2} {fd})
-vtn tn 0 dc {vdd} sin({vdd} {-amp/2} {fd})
+    text = block_drive("Varactor large-signal C-V", settings) + """\
+* tuning voltage
 vtune vtune 0 0.2
 
 * device under test
