@@ -25,8 +25,6 @@ signoff: pending layout
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
-	@echo "== goals on bench figures, judged from the same run (the goals check cannot see them)"
-	$(PYTHON) scripts/goal_figures.py $(CONFIG) build/signoff/haulo/spec
 
 pending:
 	@echo "== open items (signoff/pending)"

@@ -427,6 +427,8 @@ echo "stress_logic_v = $logic_steady"
 echo "stress_buffer_v = $buffer_steady"
 echo "stress_start_v = $start_worst"
 echo "stress_v = $&stress_all"
+let stress_margin = stress_all - $start_worst
+echo "stress_start_margin_v = $&stress_margin"
 echo "stress_vdd_excess_v = $excess_worst"
 .endc
 .end

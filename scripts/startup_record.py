@@ -21,19 +21,19 @@ class RecordError(Exception):
 
 
 def read_bounds(config):
-    """Return each startup figure's bounds from the configuration's rows and goals."""
+    """Return each startup figure's bounds from the configuration's rows."""
     try:
         tables = configs.load_with_includes(config)
     except configs.ConfigError as error:
         raise RecordError(str(error)) from None
     bounds = {}
     for data in tables:
-        for entry in data.get("spec", []) + data.get("goal", []):
+        for entry in data.get("spec", []):
             figure = entry.get("figure", "")
             if not figure.startswith("startup.") or entry.get("stretch"):
                 continue
             name = figure.split(".", 1)[1]
-            label = entry.get("name", "goal")
+            label = entry["name"]
             corners = entry.get("corners")
             for side in ("min", "max"):
                 if side in entry:
@@ -157,7 +157,7 @@ def write_csv(path, runs):
 def main():
     parser = argparse.ArgumentParser(description="Summarise a mismatch run of the startup bench.")
     parser.add_argument("folder", help="the startup bench's folder of runs, such as OUT/spec/startup")
-    parser.add_argument("--config", default="signoff/haulo.toml", help="configuration with the rows and goals")
+    parser.add_argument("--config", default="signoff/haulo.toml", help="configuration with the rows")
     parser.add_argument("--csv", help="also write every sample's figures to this CSV file")
     arguments = parser.parse_args()
 

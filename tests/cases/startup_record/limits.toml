@@ -27,6 +27,7 @@ name = "power"
 figure = "power.power_mw"
 max = 15
 
-[[goal]]
+[[spec]]
+name = "stress"
 figure = "startup.stress_v"
 max = 1.95
