@@ -209,10 +209,22 @@ extracted core (startup runs). At ff_n40C_1v98 the buffer's current sinks also s
 A smaller swing at the fast corners (3.4 Vppd at ff_n40C_1v98) would relieve it,
 which needs amplitude control. The stress stays on the pending list.
 
-Flat top of vtune at slow and cold (open)
------------------------------------------
+Flat top of vtune at slow and cold (out of reach)
+-------------------------------------------------
 Band 11's least slope at the top of vtune is 3.97 MHz/V at ss_n40C_1v62, 18.2 MHz/V
 at ss_085C_1v62 and 18.9 MHz/V at typical on the extracted core (tuning runs),
-against the 20 MHz/V the plan keeps clear of noise. It has the same cause
-as the stress entry above and the same three attempts, and stays on the pending
-list.
+against the 20 MHz/V the end_slope row keeps clear of noise. It has the same cause
+as the stress entry above and the same three attempts.
+
+The slope at the top of vtune comes from segment 3 alone, and that segment is
+depleted there. Its source and drain sit on vtune and its body on vss, so at
+ss_n40C_1v62 with vtune at 1.42 V its threshold is 0.96 V (ngspice operating point
+of nfet_01v8, 6 um by 0.5 um, ss, -40 C, Vsb 1.42 V), while its gate rests at vb3,
+0.18 V above vtune. Inversion would need the gate near 2.38 V, 0.76 V above vdd.
+The swing lifts the gate by about 0.3 V at its peaks there, which is all the slope
+that is left. A gate above vdd needs a charge pump and raises the stress that is
+already open, a body on vtune turns the C-V back up (attempt 2), and a gate on vtune
+costs more capacitance than band 00's top can spare (attempt 3). The plain blocks
+that the specification names (nfet_01v8 inversion-mode varactors on a resistor
+bias) therefore cannot reach 20 MHz/V at the top of vtune at slow and cold, and the
+row stands as out of reach with its best figure.
