@@ -3,6 +3,7 @@
 .param bit0=0 bit1=0 vt_end=0
 .include ../cells/ind_tank.spice
 .include ../cells/tank_rails.spice
+.include ../cells/supply_rails.spice
 
 * supply and pins through 1 kohm, held at their levels
 vdd vdd 0 {vdd}
@@ -18,10 +19,11 @@ vvt vtune_src 0 dc {0.2 + vt_end*(vdd-0.4)}
 rvt vtune_src vtune 10k
 cvt vtune 0 5p
 
-* core with the inductor's lumped model and the rails
+* core with the inductor's lumped model, the tank rails and the supply paths
 xind tp_ind tn_ind vdd 0 ind_tank
 xrails tp_ind tn_ind tp tn tank_rails
-xcore tp tn vtune band0 band1 en vdd 0 vco_core
+xsupply vdd 0 vdd_core vss_core supply_rails
+xcore tp tn vtune band0 band1 en vdd_core vss_core vco_core
 
 * differential test current into the tank
 iac tn tp dc 0 ac 1

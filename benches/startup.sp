@@ -17,17 +17,6 @@ rlevel level 0 1g
 .control
 set num_threads=1
 
-* save the probed nodes
-* Inner nodes carry the extracted core's flat names, so the net n of block x is x_n.
-save v(tp) v(tn) v(outp) v(outn) v(vtune) v(vdd) v(en) v(xdiv.tail)
-+ v(xdut.xcore.tail) v(xdut.xcore.xtail_sw) v(xdut.xcore.xtail_en_buf)
-+ v(xdut.xcore.xvar_gp1) v(xdut.xcore.xvar_gp2) v(xdut.xcore.xvar_gp3)
-+ v(xdut.xcore.xvar_gn1) v(xdut.xcore.xvar_gn2) v(xdut.xcore.xvar_gn3)
-+ v(xdut.xcore.vboff) v(xdut.xcore.xbank_bias0) v(xdut.xcore.xbank_bias1)
-+ v(xdut.xcore.xbank_g0) v(xdut.xcore.xbank_g1)
-+ v(xdut.xcore.xbank_xu0_a) v(xdut.xcore.xbank_xu0_b)
-+ v(xdut.xbuf.bias)
-
 * results over all runs
 let level = @vlevel[dc]
 set vl = $&level
@@ -45,6 +34,8 @@ set logic_steady = 0
 set buffer_steady = 0
 set start_worst = 0
 set excess_worst = -100
+set tail_most = 0
+set tail_rms_most = 0
 
 * three runs
 * Run 1 is band 11 at the bottom of vtune with en low for 50 ns and high again, run 2
@@ -74,6 +65,17 @@ foreach run 1 2 3
     reset
     set stop = 202n
   end
+  * save the probed nodes after each reset, which clears the list
+  * Inner nodes carry the extracted core's flat names, so the net n of block x is x_n.
+  save v(tp) v(tn) v(outp) v(outn) v(vtune) v(vdd) v(en) v(xdiv.tail)
++ v(xdut.xcore.tail) v(xdut.xcore.xtail_sw) v(xdut.xcore.xtail_en_buf)
++ v(xdut.xcore.xvar_gp1) v(xdut.xcore.xvar_gp2) v(xdut.xcore.xvar_gp3)
++ v(xdut.xcore.xvar_gn1) v(xdut.xcore.xvar_gn2) v(xdut.xcore.xvar_gn3)
++ v(xdut.xcore.vboff) v(xdut.xcore.xbank_bias0) v(xdut.xcore.xbank_bias1)
++ v(xdut.xcore.xbank_g0) v(xdut.xcore.xbank_g1)
++ v(xdut.xcore.xbank_xu0_a) v(xdut.xcore.xbank_xu0_b)
++ v(xdut.xbuf.bias)
++ @r.xdut.xsupply.rvss[i] @r.xdut.xsupply.rvdd[i]
   tran 20p $stop 0 20p
 
   * list the run's en edges and band changes with each phase's end
@@ -106,6 +108,10 @@ foreach run 1 2 3
   let vda = abs(vd)
   let vo = v(outp) - v(outn)
   let half = v(vdd) / 2
+
+  * tail current: all that leaves the core's vss less what enters its vdd
+  let ivdd = @r.xdut.xsupply.rvdd[i] * 1e3
+  let itail = @r.xdut.xsupply.rvss[i] * 1e3 - ivdd
 
   * pair: drain, gate and source are tp, tn and tail
   let a = abs(v(tp) - v(xdut.xcore.tail))
@@ -264,6 +270,18 @@ foreach run 1 2 3
       end
       if s_excess > $excess_worst
         set excess_worst = $&s_excess
+      end
+
+      * steady tail current, average and RMS
+      meas tran tail_avg avg itail from=$&t_steady to=$&t1
+      meas tran tail_rms rms itail from=$&t_steady to=$&t1
+      meas tran core_vdd avg ivdd from=$&t_steady to=$&t1
+      echo "run $run steady tail current: $&tail_avg mA average, $&tail_rms mA RMS; core vdd $&core_vdd mA"
+      if tail_avg > $tail_most
+        set tail_most = $&tail_avg
+      end
+      if tail_rms > $tail_rms_most
+        set tail_rms_most = $&tail_rms
       end
 
       * collect rising zero crossings from 0.8 Vppd to the phase's end
@@ -430,5 +448,7 @@ echo "stress_v = $&stress_all"
 let stress_margin = stress_all - $start_worst
 echo "stress_start_margin_v = $&stress_margin"
 echo "stress_vdd_excess_v = $excess_worst"
+echo "tail_ma = $tail_most"
+echo "tail_rms_ma = $tail_rms_most"
 .endc
 .end

@@ -1,13 +1,24 @@
 * Resistor tail with delayed enable
 
 .subckt vco_tail tail en vdd vss
-* tail resistor, two 640 ohm legs, about 320 ohm for 2.9 mA at typical
-* two legs keep the poly current near 0.35 mA/um
-xr1 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=10.3
-xr2 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=10.3
+* tail resistor, ten 3.2 kohm legs, about 320 ohm for 2.9 mA at typical
+* The legs' 57.3 um of width carry 4.6 mA average and 4.7 mA RMS while oscillating at
+* ff_n40C_1v98, 0.080 and 0.081 mA/um, under the kit's preferred 0.1 mA/um
+* (startup, ff_n40C_1v98, samples 0, extracted core).
+xr1 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr2 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr3 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr4 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr5 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr6 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr7 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr8 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr9 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
+xr10 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
 
 * enable switch, about 10 ohm on
-xsw sw en_buf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Sixteen 2.5 um fingers keep each source and drain strip at 0.75 mA or less.
+xsw sw en_buf vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 
 * enable inverters
 xi1n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

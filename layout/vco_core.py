@@ -40,6 +40,39 @@ RAIL_INNER, RAIL_OUTER = 1.0, 34.0
 # right edge of the varactor slices' metal 2 tracks, clear of the tn rail
 TRACK_END = RAIL_OUTER + 2.0
 
+# tail: half widths of the sw strap and the tail riser, and the vss pin's reach below the rail
+SW_HALF, TAIL_HALF, PIN_DEPTH = 6.0, 6.0, 2.0
+
+# height of the vdd pin, up from the bias string's rail, and width of the string's vss strap
+PIN_HEIGHT, STRAP_WIDTH = 4.0, 4.0
+
+# Supply paths
+# Each is held to half the kit's average-current limits at 90 C in its technology LEF:
+# per um of width 1.4 mA on metal 1 and 2, 3.4 mA on metal 3 and 4, 5.1 mA on metal 5;
+# per cut 0.18 mA a mcon, 0.14 mA a via1, 0.24 mA a via2 or via3, 1.2 mA a via4.
+# Currents are at ff_n40C_1v98 while oscillating (startup, samples 0, extracted core):
+# the tail 4.6 mA average and 4.7 mA RMS, sized here for 6 mA, and the bias string
+# 0.26 mA. Sheet and cut resistance are the kit's Magic tech file's; the two paths that
+# carry these currents are kept in cells/supply_rails.spice.
+# - Tail to the vss pin, 6 mA. The switch's nine source strips, metal 1 and 2 of
+#   0.32 um each, 0.75 mA at most a strip, 0.11 mA a mcon. The rail, metal 1 and 2 of
+#   2 um, one square across. 130 via2, 125 via3 and 14 via4 under the switch, 0.05,
+#   0.05 and 0.43 mA a cut, 0.08 ohm. The pin, 75.6 um by 4 um of metal 4 and 5 with
+#   metal 3 under its lower half, 1.5 mA per um along it, 9.4 squares at 17.9 mohm from
+#   its middle to an end, 0.17 ohm. 0.25 ohm in all.
+# - Bias string to the vss pin, 0.26 mA. 40 via3 off the string's rail, a 4 um metal 4
+#   strap past the drivers, 182 um, 45.5 squares, 2.1 ohm, and 20 via4 into the pin.
+#   2.3 ohm in all, 0.6 mV, left out of the netlist.
+# - vdd pin to the bias string, 0.26 mA. The pin, 8.4 um by 4 um of metal 3 to 5, lies
+#   on the string's rail through 60 via2, 200 via3 and 10 via4. 0.13 ohm in all.
+# - vdd pin to the band drivers and the tail's logic, which draw switching current only:
+#   0.4 um metal 2 to the metal 3 riser, 35 squares, 4.4 ohm; the 0.4 um riser, 94 um
+#   to the drivers and 212 um to the tail's logic, 11 and 25 ohm.
+# - The other blocks' rings tie to the metal 3 riser at x = 37 um, which carries no DC.
+# Inside the tail, sw and tail carry the same 6 mA: sw on a 12 um metal 2 strap and a
+# 2 um metal 2 and 3 bus under the legs, tail on a 2 um metal 2 to 4 bus over them and a
+# 12 um metal 4 riser. Together they are under 1 ohm against the legs' 320 ohm.
+
 # device cells, each made once by Magic's generator; MOSFET w is one finger's width
 DEVICES = {
     "fixed_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 11.0, "l": 11.0}),
@@ -69,8 +102,8 @@ DEVICES = {
     "gate1_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 2}),
     "bias0_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 8}),
     "bias1_p": ("sky130_fd_pr__pfet_01v8", {"w": 2, "l": 0.15, "nf": 16}),
-    "tail_res": ("sky130_fd_pr__res_high_po_5p73", {"l": 10.3}),
-    "tail_switch": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.15, "nf": 8}),
+    "tail_legs": ("sky130_fd_pr__res_high_po_5p73", {"l": 56.32, "nx": 12}),
+    "tail_switch": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 2.5, "l": 0.15, "nf": 16}),
     "delay_res": ("sky130_fd_pr__res_high_po_0p35", {"l": 17.835}),
     "delay_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 18.3, "l": 18.3}),
     "pull_res": ("sky130_fd_pr__res_high_po_0p35", {"l": 13.75}),
@@ -642,15 +675,26 @@ def resistor_rows(d, cell, key, count, right, bottom, pitch):
 
 
 def draw_vco_tail(d):
-    """Tail legs and switch on the axis, delay network on the left, enable logic on the right."""
+    """Switch and logic on the vss pin, the leg array over them, the tail bus at the top edge."""
     cell = d.layout.create_cell("vco_tail")
     edge, rail_top, base, spine = 35.0, 2.0, 2.6, 7.9
+    legs = d.devices["tail_legs"]
+    legs_box = legs.dbbox()
+    wide = legs_box.right
 
-    # draw the vss rail over a substrate tap
-    d.cuts(cell, "m1", "m2", -edge, 0.0, edge, rail_top)
+    # draw the vss rail over a substrate tap, as wide as the leg array
+    d.cuts(cell, "m1", "m2", -wide, 0.0, wide, rail_top)
     d.cuts(cell, "tap", "li", -edge + 0.5, 0.6, edge - 0.5, 1.4)
     d.cuts(cell, "li", "m1", -edge + 0.5, 0.6, edge - 0.5, 1.4)
     d.box(cell, "psdm", -edge + 0.375, 0.475, edge - 0.375, 1.525)
+
+    # stack the rail up to the vss pin on metal 3 to 5, which reaches 2 um below it
+    # Metal 3 keeps off the rail under the delay capacitor, whose plate needs 1.34 um
+    # to other metal 3 (capm.11), and the via3 array lies below the rail.
+    clear = -edge + 2 * d.devices["delay_cap"].dbbox().right + 1.5
+    d.cuts(cell, "m3", "m4", -wide, -PIN_DEPTH, wide, 0.0)
+    d.cuts(cell, "m2", "m3", clear, 0.0, wide, rail_top)
+    d.cuts(cell, "m4", "m5", -wide, -PIN_DEPTH, wide, rail_top)
 
     # place the switch on the rail
     switch = d.devices["tail_switch"]
@@ -682,31 +726,8 @@ def draw_vco_tail(d):
     d.cuts(cell, "li", "m1", ring.left, level - 0.145, ring.right, level + 0.145)
     d.box(cell, "m1", ring.left, rail_top - 0.5, ring.right, level)
 
-    # place the two legs side by side over the switch
-    leg = d.devices["tail_res"]
-    leg_box = leg.dbbox()
-    pad = max(d.shapes_of(leg, "m1"), key=lambda b: b.center().y)
-    spread = leg_box.right + 0.2
-    leg_y = bar + 0.1 - leg_box.bottom
-    for sign in (-1, 1):
-        d.place(cell, leg, sign * spread, leg_y)
-
-    # join the lower pads and the drains as sw
-    d.cuts(cell, "m1", "m2", -spread - pad.right, bar, spread + pad.right, leg_y - pad.bottom)
-
-    # lift the upper pads to the tail port on metal 4
-    for sign in (-1, 1):
-        x = sign * spread
-        d.stack(cell, "m1", "m4", x + pad.left, leg_y + pad.bottom, x + pad.right, leg_y + pad.top)
-
-    # tie the legs' rings to spines beside them
-    ring = max(d.shapes_of(leg, "tap"), key=lambda b: b.center().x)
-    ring_x = spread + ring.center().x
-    for sign in (-1, 1):
-        d.cuts(cell, "li", "m1", sign * (ring_x - 0.145), leg_y + ring.bottom + 0.3,
-               sign * (ring_x + 0.145), leg_y + ring.top - 0.3)
-        d.box(cell, "m1", sign * (ring_x - 0.145), leg_y + ring.bottom + 0.3, sign * (spine + 0.6), leg_y + ring.top - 0.3)
-    d.box(cell, "m1", -spine - 0.6, 0.0, -spine, leg_y + ring.top - 0.3)
+    # join the drains as sw
+    d.cuts(cell, "m1", "m2", -SW_HALF, bar, SW_HALF, bar + 1.0)
 
     # set the logic rows and tracks
     columns = [("logic_p", "logic_n"), ("logic_p", "logic_n"), (None, "logic_n"), ("slow_p", "slow_n"),
@@ -778,9 +799,8 @@ def draw_vco_tail(d):
     d.place(cell, cap, cap_x, cap_y, rotate=180)
     plate = max(d.shapes_of(cap, "m4"), key=lambda b: b.width())
 
-    # tie the capacitor's bottom plate down to the rail
+    # tie the capacitor's bottom plate down to the pin
     d.box(cell, "m3", -edge, 0.0, -edge + 1.5, base + 1.0)
-    d.cuts(cell, "m2", "m3", -edge, 0.0, -edge + 1.5, rail_top)
 
     # lay xroff over the logic on the right
     pull_right = pull_x + 1.2
@@ -827,11 +847,43 @@ def draw_vco_tail(d):
         d.box(cell, "m3", x - 0.2, tracks[2], x + 0.2, y)
         d.stack(cell, "m1", "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
-    # run the tail port up to the top edge
-    top = cell.dbbox().top
-    d.box(cell, "m4", -7.5, leg_y + pad.bottom, 7.5, top)
+    # place the leg array over the logic
+    # Ten legs carry the tail side by side in one row, all in one direction and symmetric
+    # about the axis. The outer two are dummies with both ends on the ring, which LVS
+    # drops as shorted.
+    legs_y = cell.dbbox().top + 1.0 - legs_box.bottom
+    d.place(cell, legs, 0, legs_y)
+    pads = [b for b in d.shapes_of(legs, "m1") if b.width() > b.height()]
+    lower = sorted((b for b in pads if b.center().y < 0), key=lambda b: b.center().x)
+    upper = sorted((b for b in pads if b.center().y > 0), key=lambda b: b.center().x)
+
+    # join the lower pads on metal 2 and 3 as sw, and run sw down to the drains
+    for pad in lower[1:-1]:
+        d.cuts(cell, "m1", "m2", pad.left, legs_y + pad.bottom, pad.right, legs_y + pad.top)
+    first, last = lower[1], lower[-2]
+    d.cuts(cell, "m2", "m3", first.left, legs_y + first.bottom, last.right, legs_y + first.top)
+    d.box(cell, "m2", -SW_HALF, bar, SW_HALF, legs_y + first.top)
+
+    # join the upper pads on metal 2 to 4 as tail, and run it up to the top edge
+    for pad in upper[1:-1]:
+        d.cuts(cell, "m1", "m2", pad.left, legs_y + pad.bottom, pad.right, legs_y + pad.top)
+    first, last = upper[1], upper[-2]
+    d.stack(cell, "m2", "m4", first.left, legs_y + first.bottom, last.right, legs_y + first.top)
+    top = legs_y + legs_box.top
+    d.box(cell, "m4", -TAIL_HALF, legs_y + first.bottom, TAIL_HALF, top)
+
+    # tie the dummies' pads to the ring
+    ring = max((b for b in d.shapes_of(legs, "tap") if b.height() > b.width()), key=lambda b: b.center().x)
+    for pad in (lower[0], lower[-1], upper[0], upper[-1]):
+        x = ring.center().x if pad.center().x > 0 else -ring.center().x
+        d.box(cell, "m1", pad.center().x, legs_y + pad.bottom, x, legs_y + pad.top)
+
+    # tie the ring's sides down to the rail
+    for x in (-ring.center().x, ring.center().x):
+        d.cuts(cell, "li", "m1", x - 0.145, legs_y + ring.bottom + 0.3, x + 0.145, legs_y + ring.top - 0.3)
+        d.box(cell, "m1", x - 0.145, rail_top - 0.5, x + 0.145, legs_y + ring.bottom + 0.3)
     return cell, {"tail": ("m4", 0, top - 0.5), "en": ("m3", edge - 0.3, tracks[0]),
-                  "vdd": ("m2", edge - 0.5, p_top + 0.75), "vss": ("m2", -edge + 0.5, 1.0)}
+                  "vdd": ("m2", edge - 0.5, p_top + 0.75), "vss": ("m5", 0, -PIN_DEPTH)}
 
 
 # Core
@@ -989,6 +1041,12 @@ def draw_core(d):
     drop(d, top, "m2", "m3", riser["vdd"], low)
     wire(d, top, "m3", [(riser["vdd"], sy), (riser["vdd"], low)])
 
+    # vdd pin over the string's rail
+    rail = max(d.shapes_of(bias, "m2"), key=lambda b: (round(b.top, 3), b.width()))
+    rail_bottom, rail_top = bias_y + rail.bottom, bias_y + rail.top
+    d.cuts(top, "m2", "m3", side + rail.left, rail_bottom, side + rail.right, rail_top)
+    d.stack(top, "m3", "m5", side + rail.left, rail_bottom, side + rail.right, rail_bottom + PIN_HEIGHT)
+
     # ground spine, tied to every block's ring or rail
     ties = [(origins[segment] + ports["vss"][2], ports["vss"][1]) for segment, (_, ports) in enumerate(varactors, 1)]
     ties += [(origins[index] + unit_ports["vss"][2], unit_ports["vss"][1]) for index in (4, 5, 6)]
@@ -1000,20 +1058,26 @@ def draw_core(d):
     for ports, x0, y0 in ((bias_ports, side, bias_y), (driver_ports, side, drivers_y)):
         _, x, y = port(ports, "vss", x0, y0)
         wire(d, top, "m2", [(riser["vss"], y), (x, y)])
-        drop(d, top, "m2", "m3", riser["vss"], y)
+        d.stack(top, "m2", "m3", riser["vss"] - 0.2, y - 0.5, riser["vss"] + 0.2, y + 0.5)
         rails_y.append(y)
-    wire(d, top, "m3", [(riser["vss"], max(rails_y + [y for y, _ in ties])), (riser["vss"], bottom)])
+    _, _, pin_y = port(tail_ports, "vss", 0, origins[8])
+    wire(d, top, "m3", [(riser["vss"], max(rails_y + [y for y, _ in ties])), (riser["vss"], pin_y)])
+
+    # strap the string's rail down to the vss pin on metal 4, past the drivers
+    strap = (side + 1.0, side + 1.0 + STRAP_WIDTH)
+    string_rail = min((b for b in d.shapes_of(bias, "m3") if b.height() < 3.0), key=lambda b: b.bottom)
+    d.cuts(top, "m3", "m4", strap[0], bias_y + string_rail.bottom, strap[1], bias_y + string_rail.top)
+    d.box(top, "m4", strap[0], pin_y, strap[1], bias_y + string_rail.top)
+    d.cuts(top, "m4", "m5", tail.dbbox().right, pin_y, strap[1], pin_y + PIN_DEPTH + 2.0)
 
     # tail's enable and supplies
     _, x, y = port(tail_ports, "en", 0, origins[8])
     drop(d, top, "m2", "m3", x, y)
     wire(d, top, "m2", [(x, y), (riser["en"], y)])
     drop(d, top, "m2", "m3", riser["en"], y)
-    for name in ("vdd", "vss"):
-        _, x, y = port(tail_ports, name, 0, origins[8])
-        wire(d, top, "m2", [(x, y), (riser[name], y)])
-        drop(d, top, "m2", "m3", riser[name], y)
-    tail_vdd = port(tail_ports, "vdd", 0, origins[8])[2]
+    _, x, tail_vdd = port(tail_ports, "vdd", 0, origins[8])
+    wire(d, top, "m2", [(x, tail_vdd), (riser["vdd"], tail_vdd)])
+    drop(d, top, "m2", "m3", riser["vdd"], tail_vdd)
     wire(d, top, "m3", [(riser["vdd"], low), (riser["vdd"], tail_vdd)])
 
     # enable and vtune risers down to the bottom edge
@@ -1027,9 +1091,8 @@ def draw_core(d):
         d.label(top, layer, name, x, y)
     d.label(top, "m3", "vtune", riser["vtune"], bottom + 0.5)
     d.label(top, "m3", "en", riser["en"], bottom + 0.5)
-    d.label(top, "m3", "vdd", riser["vdd"], low)
-    layer, x, y = port(driver_ports, "vss", side, drivers_y)
-    d.label(top, layer, "vss", x, y)
+    d.label(top, "m5", "vdd", side + rail.center().x, rail_bottom + PIN_HEIGHT / 2)
+    d.label(top, "m5", "vss", 0.0, pin_y + PIN_DEPTH)
     return top
 
 
