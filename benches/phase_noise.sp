@@ -9,12 +9,24 @@ vvt vtune_src 0 dc 0.2
 * differential test current into the tank, also the noise input
 iac tn tp dc 0 ac 1
 
+* hold feeds for the quasi-static points of the swing
+* Each feed is a DC source through 1 kH, open at the carrier. Its series resistor is
+* 1 Gohm, so the feed is out of every other analysis (a 1 us time constant against
+* the 1 kH), and 1 mohm while the tank's voltages are held.
+vhold_p hold_p 0 dc 1.8
+rhold_p hold_p hold_p_coil 1g
+lhold_p hold_p_coil tp 1k
+vhold_n hold_n 0 dc 1.8
+rhold_n hold_n hold_n_coil 1g
+lhold_n hold_n_coil tn 1k
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
 
-* write the flat netlist, where scripts/pair_gm.py finds the pair by its connections
+* write the flat netlist, where scripts/pn.py finds the pair and the tail by their connections
 listing e > listing.txt
 set altshow
 
@@ -98,13 +110,23 @@ foreach n 1 2 3 4 5 6
   op
   show m : gm > gm_{$point}.txt
 
-  * tank impedance and its output noise
+  * tank impedance and its resonance
   ac lin 401 1.8e9 3.4e9
   let zd = v(tp) - v(tn)
   wrdata pn_{$point}_ac.txt zd
-  noise v(tp,tn) iac lin 401 1.8e9 3.4e9
-  setplot previous
-  wrdata pn_{$point}_noise.txt onoise_spectrum
+  let b = imag(1 / zd)
+  let f0 = 0
+  meas ac f0 when b=0 rise=1
+  set f0 = "$&f0"
+
+  * every device's noise at the balanced point, at f0
+  ac lin 1 $f0 $f0
+  let zr = real(v(tp) - v(tn))
+  let zi = imag(v(tp) - v(tn))
+  echo "z_re $&zr" >> pn_{$point}.txt
+  echo "z_im $&zi" >> pn_{$point}.txt
+  noise v(tp,tn) iac lin 1 $f0 $f0 1
+  write pn_{$point}_balanced.raw
 
   * bias noise at 1 MHz on the taps and the varactor gates
   * A one-point sweep makes one plot with no integrated part, so it stays current.
@@ -127,14 +149,7 @@ foreach n 1 2 3 4 5 6
   let sv = onoise_spectrum
   echo "sv_gp3 $&sv" >> pn_{$point}.txt
 
-  * swing from a 100 ns start-up
-  tran 20p 100n 0 20p
-  let vd = v(tp) - v(tn)
-  let vpp = 0
-  meas tran vpp pp vd from=90n to=100n
-  echo "vpp $&vpp" >> pn_{$point}.txt
-
-  * resonance half a step either side, for KVCO
+  * resonance half a step either side, for the small-signal KVCO
   let vt = $vt - $dv / 2
   alter vvt dc = $&vt
   op
@@ -148,6 +163,78 @@ foreach n 1 2 3 4 5 6
   let zd = v(tp) - v(tn)
   wrdata pn_{$point}_acp.txt zd
   destroy all
+
+  * run a step below the point, then a step above
+  * Half a step either side left the frequency error at 4.7% of the slope at b00_high,
+  * ss_085C_1v62; a whole step halves it. vtune is driven through 100 ohm here rather than
+  * the loop filter's 10 kohm, so the pin settles in a nanosecond; the varactor gates then
+  * settle through their own 10 kohm in about 9 ns, and each window starts 29 ns after the step.
+  let vt = $vt - $dv
+  set vt_low = "$&vt"
+  let vt = $vt + $dv
+  set vt_high = "$&vt"
+  alter rvt = 100
+  alter vvt dc = $vt_low
+  alter vvt pwl = [ 0 $vt_low 80n $vt_low 81n $vt_high 130n $vt_high ]
+  save v(tp) v(tn) v(vtune)
+  tran 20p 130n 60n 20p
+  wrdata pn_{$point}_tran.txt v(tp) v(tn) v(vtune)
+  let vd = v(tp) - v(tn)
+  let vc = (v(tp) + v(tn)) / 2
+  let vpp_low = 0
+  let vpp_high = 0
+  let vcm_low = 0
+  let vcm_high = 0
+  meas tran vpp_low pp vd from=60n to=80n
+  meas tran vpp_high pp vd from=110n to=130n
+  meas tran vcm_low avg vc from=60n to=80n
+  meas tran vcm_high avg vc from=110n to=130n
+  echo "low_from 60e-9" >> pn_{$point}.txt
+  echo "low_to 80e-9" >> pn_{$point}.txt
+  echo "high_from 110e-9" >> pn_{$point}.txt
+  echo "high_to 130e-9" >> pn_{$point}.txt
+  echo "vpp_low $&vpp_low" >> pn_{$point}.txt
+  echo "vpp_high $&vpp_high" >> pn_{$point}.txt
+  echo "vcm_low $&vcm_low" >> pn_{$point}.txt
+  echo "vcm_high $&vcm_high" >> pn_{$point}.txt
+
+  * hold the swing at the point: half the mean of both windows' swing on each side
+  let half = (vpp_low + vpp_high) / 8
+  let vcm = (vcm_low + vcm_high) / 2
+  set half = "$&half"
+  set vcm = "$&vcm"
+  destroy all
+  delete all
+  reset
+  alter vvt dc = $vt
+  alter rhold_p = 1m
+  alter rhold_n = 1m
+
+  * noise of every device in 36 steps of half a cycle, tank held at A cos(theta)
+  * The states at theta and -theta are the same, so half a cycle covers the whole. The
+  * pair's noise peaks within 15 degrees of the crossing; 48 steps in place of 24 moved F
+  * by 0.04 dB at most at tt_027C_1v80 and ss_085C_1v62 and 0.11 dB at ff_n40C_1v98
+  * (phase_noise, samples 0, extracted core). The noise is read at the balanced point's
+  * f0, where each device's share over the held tank's impedance gives its tank current.
+  echo "step theta vd z_re z_im" > pn_{$point}_hold.txt
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
+    let theta = $k * pi / 36
+    let vp = $vcm + $half * cos(theta)
+    let vn = $vcm - $half * cos(theta)
+    set theta = "$&theta"
+    alter vhold_p dc = $&vp
+    alter vhold_n dc = $&vn
+    op
+    let vd = v(tp) - v(tn)
+    set vd = "$&vd"
+    ac lin 1 $f0 $f0
+    let zr = real(v(tp) - v(tn))
+    let zi = imag(v(tp) - v(tn))
+    echo "$k $theta $vd $&zr $&zi" >> pn_{$point}_hold.txt
+    noise v(tp,tn) iac lin 1 $f0 $f0 1
+    write pn_{$point}_hold_{$k}.raw
+    destroy all
+  end
 end
 .endc
 .end
