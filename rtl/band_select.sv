@@ -2,9 +2,12 @@
 
 `timescale 1ns/1ps
 
+// Over 512 cycles of the 32 MHz reference, one count of the VCO divided by 16 is 1 MHz.
 module band_select #(
-    parameter int WINDOW = 64,
-    parameter int SETTLE = 8
+    parameter int WINDOW = 512,
+    parameter int SETTLE = 8,
+    parameter int SPLIT_NUMERATOR = 9,
+    parameter int SPLIT_DENOMINATOR = 32
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -75,8 +78,7 @@ module band_select #(
     typedef enum logic [1:0] {
         TRY_BIT1,
         TRY_BIT0,
-        MEASURE_UPPER,
-        MEASURE_LOWER
+        MEASURE_TOP
     } step_t;
 
     state_t      state;
@@ -84,7 +86,7 @@ module band_select #(
     logic [15:0] timer;
     logic [15:0] count_start;
     logic [15:0] measured;
-    logic [15:0] upper_count;
+    logic [15:0] middle_count;
     logic [15:0] lower_count;
     logic        start_seen;
     logic [1:0]  chosen;
@@ -94,19 +96,33 @@ module band_select #(
     // A higher code adds capacitance, so a count at or above the target keeps the bit.
     wire keep_bit = measured >= target;
 
+    // Split two neighbouring bands' counts at a fixed fraction of their distance, from
+    // the lower band's up, where lower < target <= upper. At the held midpoint the model
+    // puts the centre of the two bands' overlap 0.22 (ss_n40C_1v62) to 0.43 (ff_085C_1v98)
+    // of the way up, a spread that follows temperature, which counts at one vtune cannot
+    // show. 9/32 leaves about equal least margins at the two ends of that spread with
+    // vtune held 50 mV either side of its midpoint.
+    function automatic logic below_split(input logic [15:0] lower, input logic [15:0] upper);
+        logic [23:0] above_lower;
+        logic [23:0] spacing;
+        above_lower = 24'(target - lower) * 24'(SPLIT_DENOMINATOR);
+        spacing = 24'(upper - lower) * 24'(SPLIT_NUMERATOR);
+        below_split = above_lower < spacing;
+    endfunction
+
     always_ff @(posedge clk_ref or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            state       <= IDLE;
-            step        <= TRY_BIT1;
-            timer       <= '0;
-            count_start <= '0;
-            measured    <= '0;
-            upper_count <= '0;
-            lower_count <= '0;
-            start_seen  <= 1'b0;
-            chosen      <= 2'b00;
-            band        <= 2'b00;
-            done        <= 1'b0;
+            state        <= IDLE;
+            step         <= TRY_BIT1;
+            timer        <= '0;
+            count_start  <= '0;
+            measured     <= '0;
+            middle_count <= '0;
+            lower_count  <= '0;
+            start_seen   <= 1'b0;
+            chosen       <= 2'b00;
+            band         <= 2'b00;
+            done         <= 1'b0;
         end else begin
             start_seen <= start;
             case (state)
@@ -146,45 +162,43 @@ module band_select #(
                     timer <= '0;
                     state <= SETTLING;
                     case (step)
+
+                        // band 10, kept for the split below it or above it
                         TRY_BIT1: begin
-                            chosen <= {keep_bit, 1'b0};
-                            band   <= {keep_bit, 1'b1};
-                            step   <= TRY_BIT0;
+                            middle_count <= measured;
+                            chosen       <= {keep_bit, 1'b0};
+                            band         <= {keep_bit, 1'b1};
+                            step         <= TRY_BIT0;
                         end
+
+                        // band 11 or band 01
                         TRY_BIT0: begin
+                            done  <= 1'b1;
+                            state <= FINISHED;
                             if (keep_bit && chosen[1]) begin
-                                band  <= 2'b11;
-                                done  <= 1'b1;
-                                state <= FINISHED;
+                                band <= 2'b11;
                             end else if (keep_bit) begin
-                                chosen     <= 2'b01;
-                                upper_count <= measured;
-                                band       <= 2'b10;
-                                step       <= MEASURE_LOWER;
+                                band <= below_split(middle_count, measured) ? 2'b10 : 2'b01;
+                            end else if (chosen[1]) begin
+                                band <= below_split(measured, middle_count) ? 2'b11 : 2'b10;
                             end else begin
                                 lower_count <= measured;
-                                band      <= chosen;
-                                step      <= MEASURE_UPPER;
+                                band        <= 2'b00;
+                                step        <= MEASURE_TOP;
+                                done        <= 1'b0;
+                                state       <= SETTLING;
                             end
                         end
 
-                        // Split the two bands' counts a quarter of the way from the lower
-                        // frequency's to the higher, not halfway. Vtune's midpoint sits near the
-                        // top of each band, so an even split keeps the lower band for targets
-                        // above its reach (ss_n40C_1v62).
-
-                        // the band above the target, with the one below already counted
-                        MEASURE_UPPER: begin
-                            if (keep_bit && measured - target > 16'd3 * (target - lower_count))
-                                band <= chosen + 2'b01;
+                        // band 00, with band 01 below the target
+                        MEASURE_TOP: begin
+                            if (keep_bit && below_split(lower_count, measured))
+                                band <= 2'b01;
                             done  <= 1'b1;
                             state <= FINISHED;
                         end
 
-                        // the band below the target, with the one above already counted
-                        MEASURE_LOWER: begin
-                            if (upper_count - target <= 16'd3 * (target - measured))
-                                band <= chosen;
+                        default: begin
                             done  <= 1'b1;
                             state <= FINISHED;
                         end

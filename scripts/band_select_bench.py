@@ -2,6 +2,8 @@
 """Band selection bench"""
 
 import argparse
+import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -15,7 +17,12 @@ DESIGN = "rtl/band_select.sv"
 BENCH = "rtl/tb/band_select_tb.sv"
 RESET_BENCH = "rtl/tb/band_select_reset_tb.sv"
 LIMITS = "signoff/haulo.limits.toml"
-CORNER_FIGURES = ("checks", "outside_checks", "gap_targets", "failures")
+CORNER_FIGURES = ("checks", "outside_checks", "gap_targets", "failures", "search_cycles")
+COUNTED_FIGURES = ("checks", "outside_checks", "gap_targets", "failures")
+NO_OVERLAP = "no target inside two bands"
+NO_SWITCH = "no band switch inside the union"
+OFFSETS_MV = "-50,0,50"
+REFERENCE_HZ = 32.0e6
 RESET_FIGURES = ("unknown_outputs",)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 RUN_ERROR = re.compile(r"^\s*(FATAL|ERROR|VVP ERROR|.*: error:)")
@@ -62,18 +69,70 @@ def parse_figures(lines, names):
     return figures
 
 
-def parse_margin(lines):
-    """Return the least distance in MHz between a band switch and the end of its overlap."""
-    values = [match.group(2) for match in map(FIGURE.match, lines)
-              if match and match.group(1) == "switch_margin_mhz"]
+def parse_number(lines, name):
+    """Return a real figure printed at most once, or None where the run printed none."""
+    values = [match.group(2) for match in map(FIGURE.match, lines) if match and match.group(1) == name]
     if not values:
         return None
     if len(values) > 1:
-        raise BenchError(f"switch_margin_mhz printed {len(values)} times")
+        raise BenchError(f"{name} printed {len(values)} times")
     try:
-        return float(values[0])
+        value = float(values[0])
     except ValueError:
-        raise BenchError(f"switch_margin_mhz is not a number: {values[0]!r}") from None
+        raise BenchError(f"{name} is not a number: {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not a number: {values[0]!r}")
+    return value
+
+
+def parse_offsets(text):
+    """Return the held vtune's offsets in mV from a list with commas between them."""
+    try:
+        offsets = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise BenchError(f"offsets are not numbers in mV: {text!r}") from None
+    if not all(math.isfinite(offset) and abs(offset) <= 500.0 for offset in offsets):
+        raise BenchError(f"offsets lie outside -500..500 mV: {text!r}")
+    if len(set(offsets)) != len(offsets):
+        raise BenchError(f"an offset is given twice: {text!r}")
+    return offsets
+
+
+def read_run(lines):
+    """Return a run's counted figures, its least margin and its switches' distance from centre."""
+    figures = parse_figures(lines, CORNER_FIGURES)
+    margin = parse_number(lines, "margin_counts")
+    if margin is None and NO_OVERLAP not in lines:
+        raise BenchError("no line for margin_counts")
+    distance = parse_number(lines, "centre_distance_mhz")
+    if distance is None and NO_SWITCH not in lines:
+        raise BenchError("no line for centre_distance_mhz")
+    return figures, margin, distance
+
+
+def summarise(runs):
+    """Total the runs, given as (corner, offset in mV, figures, margin, distance) each.
+
+    Return the summed tallies, the least margin with its corner and offset (None where a run
+    had no target inside two bands), the largest switch distance from its overlap's centre at
+    the held midpoint with its corner (None without a switch there), and the longest search.
+    """
+    if not runs:
+        raise BenchError("no run to total")
+    totals = dict.fromkeys(COUNTED_FIGURES, 0)
+    for _, _, figures, _, _ in runs:
+        for key in COUNTED_FIGURES:
+            totals[key] += figures[key]
+    least = None
+    if all(margin is not None for *_, margin, _ in runs):
+        corner, offset, _, margin, _ = min(runs, key=lambda run: run[3])
+        least = (margin, corner, offset)
+    farthest = None
+    centred = [(distance, corner) for corner, offset, _, _, distance in runs if offset == 0.0]
+    if centred and all(distance is not None for distance, _ in centred):
+        farthest = max(centred, key=lambda item: item[0])
+    longest = max(figures["search_cycles"] for _, _, figures, _, _ in runs)
+    return totals, least, farthest, longest
 
 
 def compile_bench(sources, output):
@@ -90,8 +149,8 @@ def compile_bench(sources, output):
         raise BenchError(f"iverilog exited with {result.returncode} on {output}")
 
 
-def run_bench(arguments, log_path, timeout):
-    """Run a compiled bench, echoing its lines as they come, and return them."""
+def run_bench(arguments, log_path, timeout, echo=True):
+    """Run a compiled bench, echoing its lines as they come if asked, and return them."""
     command = ["vvp", "-n", *arguments]
     print(" ".join(command), flush=True)
     lines = []
@@ -118,7 +177,7 @@ def run_bench(arguments, log_path, timeout):
                     process.kill()
 
                 # keep figures for the totals, so each is printed once
-                if not FIGURE.match(line):
+                if echo and not FIGURE.match(line):
                     print(line, flush=True)
             process.wait()
         finally:
@@ -132,12 +191,22 @@ def run_bench(arguments, log_path, timeout):
     return lines
 
 
+def shown(line):
+    """Tell whether a sweep's line goes to the output, and not only to its log."""
+    if FIGURE.match(line):
+        return False
+    return not line.startswith("target ") or ", FAIL" in line
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", default="model", help="folder of haulo_vco.sv and params/")
     parser.add_argument("--limits", default=LIMITS, help="limits file that names the corners")
     parser.add_argument("--corners", help="corners to run, with commas between them")
+    parser.add_argument("--offsets", default=OFFSETS_MV,
+                        help="held vtune's offsets from its midpoint in mV, with commas between them")
     parser.add_argument("--step-mhz", type=float, help="step between targets")
+    parser.add_argument("--jobs", type=int, default=2, help="sweeps run at once")
     parser.add_argument("--out", help="folder for compiled benches and logs")
     parser.add_argument("--timeout", type=float, default=600.0, help="seconds for each run")
     options = parser.parse_args()
@@ -146,7 +215,10 @@ def main():
     os.makedirs(out, exist_ok=True)
 
     try:
-        # corners and their model parameters
+        # corners, offsets and model parameters
+        if not 1 <= options.jobs <= 8:
+            raise BenchError(f"{options.jobs} jobs is outside 1..8")
+        offsets = parse_offsets(options.offsets)
         corners = read_corners(options.limits)
         if options.corners:
             wanted = options.corners.split(",")
@@ -172,39 +244,69 @@ def main():
         lines = run_bench([reset_bench], os.path.join(out, "reset.log"), options.timeout)
         unknown_outputs = parse_figures(lines, RESET_FIGURES)["unknown_outputs"]
 
-        # search at every corner
-        totals = dict.fromkeys(CORNER_FIGURES, 0)
-        summary = []
-        margins = []
-        for name, vdd in corners:
-            print(f"== searches at {name}, vdd {vdd:.2f} V, {params[name]}", flush=True)
-            arguments = [bench, f"+haulo_params={params[name]}", f"+vdd={vdd}", f"+corner={name}"]
+        # Sweep the targets at every corner and held vtune, a few sweeps at a time. Each
+        # sweep's lines go to its log; failed targets and the switches are shown here too.
+        sweeps = [(name, vdd, offset) for name, vdd in corners for offset in offsets]
+        print(f"== {len(sweeps)} sweeps, {options.jobs} at a time, vtune offsets "
+              f"{', '.join(f'{offset:+g}' for offset in offsets)} mV", flush=True)
+
+        def sweep(name, vdd, offset):
+            arguments = [bench, f"+haulo_params={params[name]}", f"+vdd={vdd}", f"+corner={name}",
+                         f"+offset_mv={offset}"]
             if options.step_mhz is not None:
                 arguments.append(f"+step_mhz={options.step_mhz}")
-            lines = run_bench(arguments, os.path.join(out, f"{name}.log"), options.timeout)
-            figures = parse_figures(lines, CORNER_FIGURES)
-            margins.append(parse_margin(lines))
-            if figures["checks"] == 0:
-                raise BenchError(f"{name}: no target inside the union")
-            for key in CORNER_FIGURES:
-                totals[key] += figures[key]
-            switch = "no band switch" if margins[-1] is None else \
-                f"switches at least {margins[-1]:.1f} MHz inside the overlaps"
-            summary.append(f"{name}: {figures['checks']} checks, {figures['outside_checks']} "
-                           f"outside the union, {figures['gap_targets']} in gaps, "
-                           f"{figures['failures']} failed, {switch}")
+            log = os.path.join(out, f"{name}_{offset:+g}mV.log")
+            return run_bench(arguments, log, options.timeout, echo=False)
+
+        results = {}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as executor:
+            futures = {executor.submit(sweep, *item): item for item in sweeps}
+            try:
+                for future in concurrent.futures.as_completed(futures):
+                    name, _, offset = futures[future]
+                    lines = future.result()
+                    print(f"== sweep at {name}, vtune {offset:+g} mV", flush=True)
+                    for line in filter(shown, lines):
+                        print(line, flush=True)
+                    try:
+                        results[name, offset] = read_run(lines)
+                    except BenchError as error:
+                        raise BenchError(f"{name} at {offset:+g} mV: {error}") from None
+                    if results[name, offset][0]["checks"] == 0:
+                        raise BenchError(f"{name} at {offset:+g} mV: no target inside the union")
+            except BaseException:
+                executor.shutdown(cancel_futures=True)
+                raise
+        runs = [(name, offset, *results[name, offset]) for name, _, offset in sweeps]
+        totals, least, farthest, longest = summarise(runs)
     except BenchError as error:
         print(f"band_select_bench: {error}", file=sys.stderr, flush=True)
         return 1
 
-    # totals
+    # each offset's least margin over the corners, then the totals
     print("== totals", flush=True)
-    for line in summary:
-        print(line)
+    for offset in offsets:
+        at_offset = [run for run in runs if run[1] == offset]
+        failed = sum(run[2]["failures"] for run in at_offset)
+        least_here = summarise(at_offset)[1]
+        margin = "no least margin" if least_here is None else \
+            f"least margin {least_here[0]:.2f} counts at {least_here[1]}"
+        print(f"vtune {offset:+g} mV: {failed} failed, {margin}")
+    if least is None:
+        print("a sweep had no target inside two bands, so no least margin")
+    else:
+        print(f"least margin {least[0]:.2f} counts at {least[1]}, vtune {least[2]:+g} mV")
+    if farthest is not None:
+        print(f"switches at most {farthest[0]:.2f} MHz from their overlaps' centres at the held "
+              f"midpoint, at {farthest[1]}")
+    print(f"longest search {longest} cycles, {longest / REFERENCE_HZ * 1e6:.2f} us")
     print(f"checks = {totals['checks']}")
     print(f"failures = {totals['failures']}")
-    if None not in margins:
-        print(f"switch_margin_mhz = {min(margins):.1f}")
+    if least is not None:
+        print(f"margin_counts = {least[0]:.2f}")
+    if farthest is not None:
+        print(f"centre_distance_mhz = {farthest[0]:.2f}")
+    print(f"search_cycles = {longest}")
     print(f"unknown_outputs = {unknown_outputs}")
     return 0
 

@@ -20,7 +20,7 @@ TYPICAL = "tt_027C_1v80"
 BANDS = {"00": (2.471, 2.640), "01": (2.386, 2.537), "10": (2.307, 2.445), "11": (2.234, 2.361)}
 
 # grid and edge targets as the bench places them
-STEP_GHZ = 0.010
+STEP_GHZ = 0.001
 BEYOND_GHZ = 0.020
 EDGE_GHZ = 0.001
 
@@ -67,40 +67,118 @@ def expected_checks():
                for target in kept)
 
 
+def expected_margin(offset_mv, vdd=1.8, split=9 / 32):
+    """Return the least margin in MHz that the split leaves to the linear bands' edges."""
+    position = 0.5 + offset_mv * 1e-3 / (vdd - 0.4)
+    held = {code: 1000 * (low + (high - low) * position) for code, (low, high) in BANDS.items()}
+    least = None
+    for lower, upper in (("11", "10"), ("10", "01"), ("01", "00")):
+        switch = held[lower] + split * (held[upper] - held[lower])
+        margin = min(switch - 1000 * BANDS[upper][0], 1000 * BANDS[lower][1] - switch)
+        least = margin if least is None else min(least, margin)
+    return least
+
+
 def test_figures_known_answer():
-    print("reading the figures of a corner's run")
+    print("reading the figures of a sweep")
     lines = ["band 00: 2.4710..2.6400 GHz", "checks = 55", "outside_checks = 6", "gap_targets = 0",
-             "failures = 3", "target 2.4 GHz, count 300, band 10, inside"]
+             "failures = 3", "search_cycles = 1563", "target 2.4 GHz, count 2400, band 10, inside"]
     figures = band_select_bench.parse_figures(lines, band_select_bench.CORNER_FIGURES)
-    assert figures == {"checks": 55, "outside_checks": 6, "gap_targets": 0, "failures": 3}
+    assert figures == {"checks": 55, "outside_checks": 6, "gap_targets": 0, "failures": 3,
+                       "search_cycles": 1563}
 
 
 @pytest.mark.parametrize("lines, message", [
-    (["checks = 55", "outside_checks = 6", "gap_targets = 0"], "no line for failures"),
-    (["checks = 55", "outside_checks = 6", "gap_targets = 0", "failures = x"], "not a count"),
-    (["checks = 55", "outside_checks = 6", "gap_targets = 0", "failures = -1"], "not a count"),
-    (["checks = 55", "outside_checks = 6", "gap_targets = 0", "failures = 0", "failures = 2"], "twice"),
+    (["checks = 55", "outside_checks = 6", "gap_targets = 0", "search_cycles = 9"], "no line for failures"),
+    (["checks = 55", "outside_checks = 6", "gap_targets = 0", "failures = x", "search_cycles = 9"],
+     "not a count"),
+    (["checks = 55", "outside_checks = 6", "gap_targets = 0", "failures = -1", "search_cycles = 9"],
+     "not a count"),
+    (["checks = 55", "outside_checks = 6", "gap_targets = 0", "failures = 0", "failures = 2",
+      "search_cycles = 9"], "twice"),
 ])
 def test_figures_missing_or_garbled(lines, message):
-    print(f"reading a run whose figures are wrong: {message}")
+    print(f"reading a sweep whose figures are wrong: {message}")
     with pytest.raises(band_select_bench.BenchError, match=message):
         band_select_bench.parse_figures(lines, band_select_bench.CORNER_FIGURES)
 
 
-def test_margin_known_answer():
-    print("reading the switch margin of a corner's run")
-    assert band_select_bench.parse_margin(["checks = 3", "switch_margin_mhz = 12.5"]) == 12.5
-    assert band_select_bench.parse_margin(["checks = 3", "no band switch inside the union"]) is None
+COUNTED = ["checks = 3", "outside_checks = 1", "gap_targets = 0", "failures = 0", "search_cycles = 1042"]
+
+
+def test_run_known_answer():
+    print("reading a sweep's margin and its switches' distance from centre")
+    figures, margin, distance = band_select_bench.read_run(
+        COUNTED + ["margin_counts = 12.50", "centre_distance_mhz = -0.25"])
+    assert (figures["search_cycles"], margin, distance) == (1042, 12.5, -0.25)
+    figures, margin, distance = band_select_bench.read_run(
+        COUNTED + ["no target inside two bands", "no band switch inside the union"])
+    assert (margin, distance) == (None, None)
 
 
 @pytest.mark.parametrize("lines, message", [
-    (["switch_margin_mhz = 1.0", "switch_margin_mhz = 2.0"], "printed 2 times"),
-    (["switch_margin_mhz = wide"], "not a number"),
+    (COUNTED + ["centre_distance_mhz = 1.0"], "no line for margin_counts"),
+    (COUNTED + ["margin_counts = 1.0"], "no line for centre_distance_mhz"),
+    (COUNTED + ["margin_counts = 1.0", "margin_counts = 2.0", "centre_distance_mhz = 1.0"], "printed 2 times"),
+    (COUNTED + ["margin_counts = wide", "centre_distance_mhz = 1.0"], "not a number"),
+    (COUNTED + ["margin_counts = nan", "centre_distance_mhz = 1.0"], "not a number"),
 ])
-def test_margin_garbled(lines, message):
-    print(f"reading a run whose switch margin is wrong: {message}")
+def test_run_missing_or_garbled(lines, message):
+    print(f"reading a sweep whose margin or distance is wrong: {message}")
     with pytest.raises(band_select_bench.BenchError, match=message):
-        band_select_bench.parse_margin(lines)
+        band_select_bench.read_run(lines)
+
+
+def sweep(corner, offset, margin, distance, failures=0, cycles=1563):
+    figures = {"checks": 10, "outside_checks": 2, "gap_targets": 1, "failures": failures,
+               "search_cycles": cycles}
+    return corner, offset, figures, margin, distance
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_known_answer(reverse):
+    print(f"totalling three sweeps{' in reverse order' if reverse else ''}")
+    runs = [sweep("tt", 0.0, 9.0, 3.0, cycles=1042), sweep("ss", 0.0, 7.5, 6.0, failures=2),
+            sweep("ss", 50.0, 2.25, 9.0)]
+    if reverse:
+        runs.reverse()
+    totals, least, farthest, longest = band_select_bench.summarise(runs)
+    assert totals == {"checks": 30, "outside_checks": 6, "gap_targets": 3, "failures": 2}
+    assert least == (2.25, "ss", 50.0)
+    # the distance at 50 mV is left out, since only the held midpoint is judged for centring
+    assert farthest == (6.0, "ss")
+    assert longest == 1563
+
+
+def test_summary_negative_margin():
+    print("totalling sweeps where a chosen band misses its target")
+    runs = [sweep("tt", 0.0, 3.0, 1.0), sweep("ff", 0.0, -4.0, 2.0), sweep("ss", 0.0, -1.0, 0.5)]
+    assert band_select_bench.summarise(runs)[1] == (-4.0, "ff", 0.0)
+
+
+def test_summary_without_overlap_or_runs():
+    print("totalling a sweep with no target inside two bands, and no sweep at all")
+    runs = [sweep("tt", 0.0, 3.0, 1.0), sweep("ss", 0.0, None, None)]
+    _, least, farthest, _ = band_select_bench.summarise(runs)
+    assert least is None and farthest is None
+    with pytest.raises(band_select_bench.BenchError, match="no run"):
+        band_select_bench.summarise([])
+
+
+def test_offsets():
+    print("reading the held vtune's offsets")
+    assert band_select_bench.parse_offsets("-50,0,50") == [-50.0, 0.0, 50.0]
+    assert band_select_bench.parse_offsets("25") == [25.0]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("-50,,50", "not numbers"), ("low", "not numbers"), ("0,600", "outside"), ("0,0", "twice"),
+    ("nan", "outside"),
+])
+def test_offsets_garbled(text, message):
+    print(f"reading garbled offsets {text!r}")
+    with pytest.raises(band_select_bench.BenchError, match=message):
+        band_select_bench.parse_offsets(text)
 
 
 def test_corners_of_the_project():
@@ -131,7 +209,7 @@ def test_missing_corner_parameters(tmp_path):
 def test_garbled_parameters(tmp_path):
     print("running a model that rejects its parameter file")
     write_model(tmp_path / "model", extra="band_gap_ghz 1.0\n")
-    result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL)
+    result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL, "--offsets", "0")
     assert result.returncode != 0
     assert "unknown parameter" in result.stderr
     assert "failures" not in figures
@@ -139,40 +217,62 @@ def test_garbled_parameters(tmp_path):
 
 @needs_icarus
 def test_known_bands(tmp_path):
-    print("searching a model with linear bands, whose midpoints are their centres")
+    print("searching a model with linear bands at three held vtunes")
     write_model(tmp_path / "model")
-    result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL)
+    result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL, "--offsets=-50,0,50")
     assert result.returncode == 0, result.stderr
-    margin = float(figures.pop("switch_margin_mhz"))
-    assert figures == {"checks": str(expected_checks()), "failures": "0", "unknown_outputs": "0"}
+    margin = float(figures.pop("margin_counts"))
+    distance = float(figures.pop("centre_distance_mhz"))
+    assert figures == {"checks": str(3 * expected_checks()), "failures": "0", "unknown_outputs": "0",
+                       "search_cycles": "1563"}
     assert "band 00: 2.4710..2.6400 GHz" in result.stdout
 
-    # one switch between each pair of neighbouring bands, inside their overlap
+    # One count is 1 MHz. The split's margin is least with vtune held low, and the grid and
+    # the counts each move it by up to one count.
+    expected = min(expected_margin(offset) for offset in (-50, 0, 50))
+    assert expected == pytest.approx(expected_margin(-50))
+    assert expected - 1.5 < margin < expected + 1.5
+
+    # one switch between each pair of neighbouring bands at the midpoint, inside their overlap
+    text = (tmp_path / "out" / f"{TYPICAL}_+0mV.log").read_text()
     switches = re.findall(r"switch from band (\d\d) to (\d\d) near ([\d.]+) GHz, "
-                          r"overlap ([\d.]+)\.\.([\d.]+) GHz", result.stdout)
+                          r"overlap ([\d.]+)\.\.([\d.]+) GHz, centre ([\d.]+) GHz", text)
     assert [(lower, upper) for lower, upper, *_ in switches] == [("11", "10"), ("10", "01"), ("01", "00")]
-    for lower, upper, switch, low, high in switches:
+    for lower, upper, switch, low, high, centre in switches:
         assert BANDS[upper][0] < float(switch) < BANDS[lower][1]
-        assert margin <= 1000 * min(float(switch) - float(low), float(high) - float(switch)) + 0.1
-    assert margin > 0.0
+        assert float(centre) == pytest.approx(0.5 * (BANDS[upper][0] + BANDS[lower][1]), abs=1e-4)
+        assert abs(float(switch) - float(centre)) * 1000 <= distance + 0.01
+    assert distance > 1.0
 
 
 @needs_icarus
 def test_skewed_bands_fail(tmp_path):
     print("searching a model whose midpoints sit near the bottom of each band")
     write_model(tmp_path / "model", shape=4.0)
-    result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL)
+    result, figures = run(tmp_path / "model", tmp_path / "out", "--corners", TYPICAL, "--offsets", "0")
     assert result.returncode == 0, result.stderr
     assert int(figures["failures"]) > 0
-    assert float(figures["switch_margin_mhz"]) < 0
+    assert float(figures["margin_counts"]) < 0
 
-    # each verdict agrees with the printed range
-    verdicts = TARGET_LINE.findall(result.stdout)
+    # each verdict in the sweep's log agrees with the printed range, and each failure is shown
+    text = (tmp_path / "out" / f"{TYPICAL}_+0mV.log").read_text()
+    verdicts = TARGET_LINE.findall(text)
     assert len(verdicts) > int(figures["checks"])
     for target, band, low, high, verdict in verdicts:
         inside = float(low) <= float(target) <= float(high)
-        if verdict == "inside":
+        if verdict.startswith("inside"):
             assert inside, (target, band, low, high)
-        elif verdict == "FAIL, outside the chosen band":
+        elif verdict.startswith("FAIL, outside the chosen band"):
             assert not inside, (target, band, low, high)
-    assert sum(verdict.startswith("FAIL") for *_, verdict in verdicts) == int(figures["failures"])
+    failed = sum(verdict.startswith("FAIL") for *_, verdict in verdicts)
+    assert failed == int(figures["failures"])
+    assert len(re.findall(r"^target .*, FAIL", result.stdout, re.MULTILINE)) == failed
+
+
+def test_garbled_offsets_fail(tmp_path):
+    print("running with a garbled list of offsets")
+    write_model(tmp_path / "model")
+    result, figures = run(tmp_path / "model", tmp_path / "out", "--offsets=-50,zero")
+    assert result.returncode != 0
+    assert "not numbers" in result.stderr
+    assert "failures" not in figures

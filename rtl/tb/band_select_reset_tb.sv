@@ -4,7 +4,7 @@
 
 module band_select_reset_tb;
 
-    localparam int WINDOW = 64;
+    localparam int WINDOW = 512;
     localparam int SETTLE = 8;
 
     // reference clock, a 32 MHz crystal
@@ -25,7 +25,7 @@ module band_select_reset_tb;
     // search logic
     logic        rst_n = 1'b1;
     logic        start = 1'b0;
-    logic [15:0] target = 16'd305;
+    logic [15:0] target = 16'd2440;
     logic [1:0]  band;
     logic        done;
 
