@@ -15,6 +15,10 @@ module haulo_vco #(
   localparam real BOLTZMANN = 1.380649e-23;
   localparam integer MAX_POINTS = 64;
   localparam integer MAX_FREQUENCIES = 32;
+  localparam integer SEGMENTS = 3;
+  localparam integer MAX_SUPPLIES = 8;
+  localparam integer MAX_ROWS = 24;
+  localparam integer MAX_SEGMENT_AMPLITUDES = 16;
   localparam integer ITERATIONS = 8;
   localparam integer BISECTIONS = 48;
 
@@ -34,10 +38,14 @@ module haulo_vco #(
                                  "unit_on_cap_f", "unit_off_cap_f", "unit_on_conductance_s",
                                  "unit_off_conductance_s", "buffer_gain", "buffer_drop_v"};
 
-  // parameter file contents
+  // parameter file contents, with the names hashed into buckets, since the file holds
+  // close to a thousand and a linear search of each took a second in Icarus
+  localparam integer BUCKETS = 1024;
   string parameter_path;
   string parameter_names[$];
   real parameter_values[$];
+  integer bucket_first[BUCKETS];
+  integer bucket_next[$];
 
   // parameters
   real supply_nominal, temperature, inductance, series_resistance, fixed_cap;
@@ -51,6 +59,26 @@ module haulo_vco #(
   real vtune_grid[MAX_POINTS];
   real varactor_cap[MAX_POINTS][MAX_POINTS];
 
+  // each segment's change as its own tap moves from the corner's
+  real tap_fraction[SEGMENTS];
+  integer segment_columns, segment_rows, segment_amplitudes;
+  real segment_bias[SEGMENTS][MAX_SUPPLIES];
+  real segment_vtune[MAX_ROWS];
+  real segment_amplitude[MAX_SEGMENT_AMPLITUDES];
+  real segment_change[SEGMENTS][MAX_SUPPLIES][MAX_ROWS][MAX_SEGMENT_AMPLITUDES];
+
+  // core driven in place along each band's tuning range
+  integer tuning_points;
+  real tuning_vtune[MAX_ROWS];
+  real tuning_cap_shift[4][MAX_ROWS];
+  real tuning_conductance_shift[4][MAX_ROWS];
+
+  // core driven in place at other supplies, with no unit and with all three on
+  integer supply_points;
+  real supply_grid[MAX_SUPPLIES];
+  real supply_cap_shift[2][MAX_SUPPLIES];
+  real supply_conductance_shift[2][MAX_SUPPLIES];
+
   // operating point
   real amplitude, frequency, capacitance, growth_rate, seed_amplitude;
   real tank_common, output_common, output_gain;
@@ -62,11 +90,25 @@ module haulo_vco #(
 
   // read the parameter file
 
+  function automatic integer name_hash(input string name);
+    integer h;
+    h = 0;
+    for (int c = 0; c < name.len(); c++) h = (h * 31 + name[c]) % BUCKETS;
+    return h;
+  endfunction
+
+  function automatic integer find_parameter(input string name);
+    integer k;
+    k = bucket_first[name_hash(name)];
+    while (k >= 0 && parameter_names[k] != name) k = bucket_next[k];
+    return k;
+  endfunction
+
   function automatic real parameter_value(input string name);
-    for (int k = 0; k < parameter_names.size(); k++)
-      if (parameter_names[k] == name) return parameter_values[k];
-    $fatal(1, "haulo_vco: %s has no parameter %s", parameter_path, name);
-    return 0.0;
+    integer k;
+    k = find_parameter(name);
+    if (k < 0) $fatal(1, "haulo_vco: %s has no parameter %s", parameter_path, name);
+    return parameter_values[k];
   endfunction
 
   function automatic integer count_parameter(input string name, input integer most);
@@ -89,6 +131,7 @@ module haulo_vco #(
     if (file == 0) $fatal(1, "haulo_vco: cannot open %s", parameter_path);
 
     // collect name value lines
+    for (int h = 0; h < BUCKETS; h++) bucket_first[h] = -1;
     line_number = 0;
     while ($fgets(line, file) > 0) begin
       line_number = line_number + 1;
@@ -96,8 +139,9 @@ module haulo_vco #(
       if (first.substr(0, 0) == "#") continue;
       fields = $sscanf(line, "%s %g %s", name, value, rest);
       if (fields != 2) $fatal(1, "haulo_vco: %s:%0d: expected a name and a number: %s", parameter_path, line_number, line);
-      for (int k = 0; k < parameter_names.size(); k++)
-        if (parameter_names[k] == name) $fatal(1, "haulo_vco: %s:%0d: %s given twice", parameter_path, line_number, name);
+      if (find_parameter(name) >= 0) $fatal(1, "haulo_vco: %s:%0d: %s given twice", parameter_path, line_number, name);
+      bucket_next.push_back(bucket_first[name_hash(name)]);
+      bucket_first[name_hash(name)] = parameter_names.size();
       parameter_names.push_back(name);
       parameter_values.push_back(value);
     end
@@ -144,6 +188,56 @@ module haulo_vco #(
         $fatal(1, "haulo_vco: %s: vtune_v does not rise at %0d", parameter_path, i);
       for (int k = 0; k < amplitude_points; k++)
         varactor_cap[i][k] = parameter_value($sformatf("varactor_cap_f[%0d][%0d]", i, k));
+    end
+
+    // segments against their own taps
+    segment_columns = count_parameter("segment_supply_points", MAX_SUPPLIES);
+    segment_rows = count_parameter("segment_vtune_points", MAX_ROWS);
+    segment_amplitudes = count_parameter("segment_amplitude_points", MAX_SEGMENT_AMPLITUDES);
+    for (int i = 0; i < segment_rows; i++) begin
+      segment_vtune[i] = parameter_value($sformatf("segment_vtune_v[%0d]", i));
+      if (i > 0 && segment_vtune[i] <= segment_vtune[i - 1])
+        $fatal(1, "haulo_vco: %s: segment_vtune_v does not rise at %0d", parameter_path, i);
+    end
+    for (int m = 0; m < segment_amplitudes; m++) begin
+      segment_amplitude[m] = parameter_value($sformatf("segment_amplitude_v[%0d]", m));
+      if (m > 0 && segment_amplitude[m] <= segment_amplitude[m - 1])
+        $fatal(1, "haulo_vco: %s: segment_amplitude_v does not rise at %0d", parameter_path, m);
+    end
+    for (int k = 0; k < SEGMENTS; k++) begin
+      tap_fraction[k] = parameter_value($sformatf("tap_fraction[%0d]", k));
+      for (int j = 0; j < segment_columns; j++) begin
+        segment_bias[k][j] = parameter_value($sformatf("segment_bias_v[%0d][%0d]", k, j));
+        if (j > 0 && segment_bias[k][j] <= segment_bias[k][j - 1])
+          $fatal(1, "haulo_vco: %s: segment_bias_v[%0d] does not rise at %0d", parameter_path, k, j);
+        for (int i = 0; i < segment_rows; i++)
+          for (int m = 0; m < segment_amplitudes; m++)
+            segment_change[k][j][i][m] = parameter_value($sformatf("segment_change_f[%0d][%0d][%0d][%0d]", k, j, i, m));
+      end
+    end
+
+    // core in place along the tuning range
+    tuning_points = count_parameter("tuning_points", MAX_ROWS);
+    for (int i = 0; i < tuning_points; i++) begin
+      tuning_vtune[i] = parameter_value($sformatf("tuning_vtune_v[%0d]", i));
+      if (i > 0 && tuning_vtune[i] <= tuning_vtune[i - 1])
+        $fatal(1, "haulo_vco: %s: tuning_vtune_v does not rise at %0d", parameter_path, i);
+      for (int c = 0; c < 4; c++) begin
+        tuning_cap_shift[c][i] = parameter_value($sformatf("tuning_cap_shift_f[%0d][%0d]", c, i));
+        tuning_conductance_shift[c][i] = parameter_value($sformatf("tuning_conductance_shift_s[%0d][%0d]", c, i));
+      end
+    end
+
+    // core in place at other supplies
+    supply_points = count_parameter("supply_points", MAX_SUPPLIES);
+    for (int j = 0; j < supply_points; j++) begin
+      supply_grid[j] = parameter_value($sformatf("supply_grid_v[%0d]", j));
+      if (j > 0 && supply_grid[j] <= supply_grid[j - 1])
+        $fatal(1, "haulo_vco: %s: supply_grid_v does not rise at %0d", parameter_path, j);
+      for (int c = 0; c < 2; c++) begin
+        supply_cap_shift[c][j] = parameter_value($sformatf("supply_cap_shift_f[%0d][%0d]", c, j));
+        supply_conductance_shift[c][j] = parameter_value($sformatf("supply_conductance_shift_s[%0d][%0d]", c, j));
+      end
     end
   endtask
 
@@ -199,6 +293,72 @@ module haulo_vco #(
     return cap_shift[j] + share * (cap_shift[j + 1] - cap_shift[j]);
   endfunction
 
+  // Each segment's change in capacitance with its gate bias vb_k - vtune, read at its
+  // tap's own fraction of the supply. The rows hold vtune itself, because the source
+  // sits at vtune and the body effect moves each segment's transition with it.
+  function automatic real segment_at(input integer k, input real bias, input real v, input real a);
+    integer j, i, m;
+    real share_b, share_v, share_a, corners[2][2], low, high;
+    j = 0;
+    while (j < segment_columns - 2 && bias > segment_bias[k][j + 1]) j = j + 1;
+    share_b = clamp_share((bias - segment_bias[k][j]) / (segment_bias[k][j + 1] - segment_bias[k][j]));
+    i = 0;
+    while (i < segment_rows - 2 && v > segment_vtune[i + 1]) i = i + 1;
+    share_v = clamp_share((v - segment_vtune[i]) / (segment_vtune[i + 1] - segment_vtune[i]));
+    m = 0;
+    while (m < segment_amplitudes - 2 && a > segment_amplitude[m + 1]) m = m + 1;
+    share_a = clamp_share((a - segment_amplitude[m]) / (segment_amplitude[m + 1] - segment_amplitude[m]));
+    for (int dj = 0; dj < 2; dj++)
+      for (int di = 0; di < 2; di++) begin
+        low = segment_change[k][j + dj][i + di][m];
+        high = segment_change[k][j + dj][i + di][m + 1];
+        corners[dj][di] = low + share_a * (high - low);
+      end
+    low = corners[0][0] + share_v * (corners[0][1] - corners[0][0]);
+    high = corners[1][0] + share_v * (corners[1][1] - corners[1][0]);
+    return low + share_b * (high - low);
+  endfunction
+
+  // varactor at the taps of the present supply
+  function automatic real varactor_total(input real v, input real a, input real supply);
+    real total;
+    total = varactor_at(v, a);
+    for (int k = 0; k < SEGMENTS; k++) total = total + segment_at(k, tap_fraction[k] * supply, v, a);
+    return total;
+  endfunction
+
+  // The core driven in place differs from its blocks along the tuning range, mostly
+  // through the tank's common mode at twice the frequency, which moves with vtune and
+  // with the units that are on; each band has its own row.
+  function automatic real tuning_shift_at(input logic conductance, input real v, input integer units_on);
+    integer i;
+    real share;
+    i = 0;
+    while (i < tuning_points - 2 && v > tuning_vtune[i + 1]) i = i + 1;
+    share = clamp_share((v - tuning_vtune[i]) / (tuning_vtune[i + 1] - tuning_vtune[i]));
+    if (conductance)
+      return tuning_conductance_shift[units_on][i]
+             + share * (tuning_conductance_shift[units_on][i + 1] - tuning_conductance_shift[units_on][i]);
+    return tuning_cap_shift[units_on][i] + share * (tuning_cap_shift[units_on][i + 1] - tuning_cap_shift[units_on][i]);
+  endfunction
+
+  // core in place against the supply, shared out by the units on between none and three
+  function automatic real supply_shift_at(input logic conductance, input real supply, input integer units_on);
+    integer j;
+    real share, none, all;
+    j = 0;
+    while (j < supply_points - 2 && supply > supply_grid[j + 1]) j = j + 1;
+    share = clamp_share((supply - supply_grid[j]) / (supply_grid[j + 1] - supply_grid[j]));
+    if (conductance) begin
+      none = supply_conductance_shift[0][j] + share * (supply_conductance_shift[0][j + 1] - supply_conductance_shift[0][j]);
+      all = supply_conductance_shift[1][j] + share * (supply_conductance_shift[1][j + 1] - supply_conductance_shift[1][j]);
+    end else begin
+      none = supply_cap_shift[0][j] + share * (supply_cap_shift[0][j + 1] - supply_cap_shift[0][j]);
+      all = supply_cap_shift[1][j] + share * (supply_cap_shift[1][j + 1] - supply_cap_shift[1][j]);
+    end
+    return none + units_on / 3.0 * (all - none);
+  endfunction
+
   // tank equations
 
   // inductor loss as a parallel conductance
@@ -206,20 +366,21 @@ module haulo_vco #(
     return series_resistance / (series_resistance ** 2 + (omega * inductance) ** 2);
   endfunction
 
-  // tank capacitance for a band, vtune, swing and frequency
-  function automatic real tank_capacitance(input integer units_on, input real vtune_nominal, input real a,
+  // tank capacitance for a band, vtune, supply, swing and frequency
+  function automatic real tank_capacitance(input integer units_on, input real v, input real supply, input real a,
                                            input real omega);
     return fixed_cap + at_amplitude(PARASITIC_CAP, a) + shift_at(1'b0, omega / (2.0 * PI))
            + units_on * at_amplitude(UNIT_ON_CAP, a) + (3 - units_on) * at_amplitude(UNIT_OFF_CAP, a)
-           + varactor_at(vtune_nominal, a);
+           + varactor_total(v, a, supply) + tuning_shift_at(1'b0, v, units_on) + supply_shift_at(1'b0, supply, units_on);
   endfunction
 
   // Net conductance across the tank. The core's tables are read at the swing scaled by the
   // tail current, because a current-limited pair's conductance falls as I / a.
-  function automatic real net_conductance(input integer units_on, input real a, input real scale, input real omega);
+  function automatic real net_conductance(input integer units_on, input real v, input real supply, input real a,
+                                         input real scale, input real omega);
     return at_amplitude(CORE_CONDUCTANCE, a / scale) + shift_at(1'b1, omega / (2.0 * PI))
            + units_on * (at_amplitude(UNIT_ON_CONDUCTANCE, a) - at_amplitude(UNIT_OFF_CONDUCTANCE, a))
-           + inductor_conductance(omega);
+           + tuning_shift_at(1'b1, v, units_on) + supply_shift_at(1'b1, supply, units_on) + inductor_conductance(omega);
   endfunction
 
   // resonance of the lossy tank, with the series loss in L's parallel equivalent
@@ -248,16 +409,16 @@ module haulo_vco #(
 
   // solve the swing and frequency for the present inputs
   task automatic settle_operating_point;
-    real supply, tail_current, scale, vtune_nominal, omega, low, high, middle, small_signal;
+    real supply, tail_current, scale, v, omega, low, high, middle, small_signal;
     integer units_on;
 
     supply = vdd - vss;
     units_on = (band0 === 1'b1 ? 1 : 0) + (band1 === 1'b1 ? 2 : 0);
 
-    // follow the supply through the tail resistor and the var_bias taps
+    // follow the supply through the tail resistor; the taps follow it in varactor_total
     tail_current = (supply - tail_knee) / tail_resistance;
     scale = tail_current / tail_current_nominal;
-    vtune_nominal = supply > 0.0 ? (vtune - vss) * supply_nominal / supply : 0.0;
+    v = vtune - vss;
 
     // no oscillation without tail current or with unknown band bits
     amplitude = 0.0;
@@ -265,7 +426,7 @@ module haulo_vco #(
     output_common = vdd;
     output_gain = 0.0;
     omega = PI * (frequency_grid[0] + frequency_grid[frequency_points - 1]);
-    capacitance = tank_capacitance(units_on, vtune_nominal, amplitude_grid[0], omega);
+    capacitance = tank_capacitance(units_on, v, supply, amplitude_grid[0], omega);
     omega = lossy_resonance(capacitance);
     frequency = omega / (2.0 * PI);
     growth_rate = 0.0;
@@ -275,23 +436,23 @@ module haulo_vco #(
     for (int iteration = 0; iteration < ITERATIONS; iteration++) begin
       low = amplitude_grid[0] * scale;
       high = amplitude_grid[amplitude_points - 1] * scale;
-      if (net_conductance(units_on, low, scale, omega) >= 0.0) return;
-      if (net_conductance(units_on, high, scale, omega) < 0.0)
+      if (net_conductance(units_on, v, supply, low, scale, omega) >= 0.0) return;
+      if (net_conductance(units_on, v, supply, high, scale, omega) < 0.0)
         $fatal(1, "haulo_vco: the swing lies beyond the amplitude table's %g V", high);
       for (int k = 0; k < BISECTIONS; k++) begin
         middle = 0.5 * (low + high);
-        if (net_conductance(units_on, middle, scale, omega) < 0.0) low = middle;
+        if (net_conductance(units_on, v, supply, middle, scale, omega) < 0.0) low = middle;
         else high = middle;
       end
       amplitude = 0.5 * (low + high);
-      capacitance = tank_capacitance(units_on, vtune_nominal, amplitude, omega);
+      capacitance = tank_capacitance(units_on, v, supply, amplitude, omega);
       omega = lossy_resonance(capacitance);
       omega = omega * harmonic_shift(amplitude, scale, omega, capacitance);
     end
     frequency = omega / (2.0 * PI);
 
     // growth from the tank's thermal noise at the small-signal rate
-    small_signal = net_conductance(units_on, amplitude_grid[0] * scale, scale, omega);
+    small_signal = net_conductance(units_on, v, supply, amplitude_grid[0] * scale, scale, omega);
     growth_rate = -small_signal / (2.0 * capacitance);
     seed_amplitude = $sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / capacitance);
 

@@ -84,6 +84,9 @@ module haulo_vco_tb;
     $display("swing_vppd = %.6f", swing_high - swing_low);
     $display("out_vppd = %.6f", out_high - out_low);
     $display("startup_ns = %.4f", startup_time);
+    $display("amplitude_v = %.9f", dut.amplitude);
+    $display("capacitance_f = %.9e", dut.capacitance);
+    $display("frequency_hz = %.9e", dut.frequency);
     $finish;
   end
 

@@ -2,12 +2,15 @@
 """Haulo model bench"""
 
 import argparse
+import cmath
 import concurrent.futures
+import functools
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -27,7 +30,7 @@ AMPLITUDES = (0.04,) + tuple(round(0.3 + 0.1 * k, 2) for k in range(10)) + (1.4,
 # The tank's common mode resonates near twice the oscillation frequency, which moves the
 # core's capacitance by several femtofarads across the bands. The core is therefore also
 # read at one swing over frequencies from just below band 11 to just above band 00.
-FREQUENCY_POINTS = 11
+FREQUENCY_POINTS = 7
 FREQUENCY_MARGIN = 0.03
 VTUNE_STEP = 0.1
 VTUNE_MARGIN = 0.2
@@ -36,18 +39,48 @@ VTUNE_MARGIN = 0.2
 # periods, with the periods before as a check that nothing still drifts.
 CORE_PERIODS = 10
 CORE_RUN = 14e-9
-CORE_STEP = "2p"
+CORE_STEP = "4p"
 BLOCK_PERIODS = 8
 BLOCK_RUN = 8e-9
 BLOCK_STEP = "4p"
 SETTLE_TOLERANCE = 2e-3
 
-# transistor transient and its read window
+# Each segment is read with its own tap moved to its level at these supplies, on every
+# other vtune point and at fewer swings than the varactor, since its change is smooth.
+SEGMENTS = 3
+SEGMENT_SUPPLIES = (1.62, 1.8, 1.98)
+SEGMENT_AMPLITUDES = (0.6, 1.1, 1.6, 2.2)
+
+# The core driven in place is read at the model's own frequency and swing, with the
+# harmonics that its own currents set across the tank, over the last periods of 34 ns:
+# the varactor gates' mean level follows the swing through 10 kohm against about 0.9 pF,
+# and after 14 ns it still moves the frequency by 0.1 % at the ends of the tuning range.
+# A pure sine leaves errors of 0.05 to 0.2 % that change with vtune.
+RESIDUAL_RUN = 34e-9
+HARMONICS = (3, 5)
+
+# KVCO points either side of mid vtune, and the supply pushing at vtune held at 0.9 V
+KVCO_STEP = 0.2
+KVCO_SIDE = 3
+PUSHING_VTUNE = 0.9
+PUSHING_BANDS = ("00", "11")
+
+# transistor transient: mid vtune first, then a step to each further point
 STEP = 20e-12
-TRANSISTOR_STOP = 300e-9
-WINDOW_START = 200e-9
+MID_STOP = 150e-9
+WINDOW_START = 110e-9
 EN_EDGE = 1.05e-9
 STARTUP_LEVEL = 0.4
+EDGE = 1e-9
+READ_TIME = 12e-9
+DRIFT_TOLERANCE = 3e-4
+
+# The varactor gates settle through 10 kohm against about 0.9 pF after each vtune step,
+# and a step in the supply moves the taps and the tail with them; each point waits 15 ns
+# and 75 ns per volt of vtune step and 100 ns per volt of supply step before it is read.
+SETTLE_BASE = 15e-9
+SETTLE_PER_VTUNE = 75e-9
+SETTLE_PER_SUPPLY = 100e-9
 
 NGSPICE_INIT = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa",
                 "set norefvalue", "set numdgt=10")
@@ -167,7 +200,7 @@ vcfix cp 0 dc 0 ac 1
 def core_circuit(settings, title):
     """Return the core deck's circuit at code 00 and mid vtune, driven across the tank."""
     return deck_head(title, settings) + """\
-.param amp=0 fd=2.44e9
+.param amp=0 fd=2.44e9 amp3=0 phase3=0 amp5=0 phase5=0
 
 * supplies
 vsup vdd 0 {vdd}
@@ -176,8 +209,10 @@ vdiv vdiv 0 {vdd}
 * pins through 1 kohm at code 00, enabled
 ven en_src 0 {vlogic}
 ren en_src en 1k
-rband0 band0 0 1k
-rband1 band1 0 1k
+vband0 band0_src 0 0
+rband0 band0_src band0 1k
+vband1 band1_src 0 0
+rband1 band1_src band1 1k
 vtune vtune 0 {vdd/2}
 
 * inductor
@@ -188,8 +223,10 @@ vind vdd vdd_ind 0
 xind tp_ind tn_ind vdd_ind 0 ind_tank
 xrails tp_ind tn_ind tp tn tank_rails
 
-* differential drive
-vdrv tp tn dc 0 ac 1 sin(0 {amp} {fd})
+* differential drive, with the third and fifth harmonics that the core in place sees
+vdrv tp drive3 dc 0 ac 1 sin(0 {amp} {fd})
+vdrive3 drive3 drive5 dc 0 sin(0 {amp3} {3*fd} 0 0 {phase3})
+vdrive5 drive5 tn dc 0 sin(0 {amp5} {5*fd} 0 0 {phase5})
 
 * core, buffer and divider input
 xcore tp tn vtune band0 band1 en vdd 0 vco_core
@@ -294,9 +331,14 @@ def core_point(path, frequency, amplitude, series):
     inside = t >= stop - CORE_PERIODS / frequency
     common = 0.5 * (tp + tn)
     outputs = 0.5 * (model_fit.column(columns, "v(outp)", path) + model_fit.column(columns, "v(outn)", path))
+    # the core's harmonic currents into a tank held at a pure sine, in the sine's phase
+    unit = model_fit.harmonic(t, differential, frequency, 1, stop, CORE_PERIODS) / v1
+    sources = {order: model_fit.harmonic(t, current, frequency, order, stop, CORE_PERIODS) / unit ** order
+               for order in HARMONICS}
     row = {
         "frequency": frequency,
         "amplitude": amplitude,
+        "sources": sources,
         "conductance": y.real,
         "capacitance": capacitance,
         "harmonic3": model_fit.conductive_harmonic(t, differential, current, frequency, 3, stop, CORE_PERIODS),
@@ -455,10 +497,183 @@ xcore tp tn vtune band0 band1 en vdd 0 vco_core
     return delay
 
 
+# varactor segments against their own taps
+
+def segment_supplies(vdd):
+    """Return the supplies whose tap levels each segment is read at, the corner's among them."""
+    supplies = sorted(set(SEGMENT_SUPPLIES) | {vdd})
+    merged = [supplies[0]]
+    for supply in supplies[1:]:
+        if supply - merged[-1] > 1e-3:
+            merged.append(supply)
+        elif abs(supply - vdd) < 1e-3:
+            merged[-1] = supply
+    return merged
+
+
+def segment_rows(grid):
+    """Return every other C-V point, always with the last."""
+    rows = list(grid[::2])
+    if rows[-1] != grid[-1]:
+        rows.append(grid[-1])
+    return rows
+
+
+def segments(settings, folder, frequency, grid):
+    """Return the taps' fractions of the supply and each segment's change as its own tap moves.
+
+    Every segment's gate is fed from a second var_bias at another supply while the
+    other two stay on the corner's taps; the change is read against an unmoved varactor
+    in the same run. Returns (fractions, biases[k][j], supplies, rows, change[k, j, i, m])."""
+    vdd = settings["vdd"]
+    supplies = segment_supplies(vdd)
+    corner = min(range(len(supplies)), key=lambda j: abs(supplies[j] - vdd))
+    others = [j for j in range(len(supplies)) if j != corner]
+    rows = segment_rows(grid)
+
+    # a bias string at each other supply
+    text = block_drive("Varactor segments against their own taps", settings) + "* bias strings at the other supplies\n"
+    for j in others:
+        text += (f"vsup{j} vdd{j} 0 {supplies[j]:.4f}\n"
+                 f"ven{j} en{j} 0 {supplies[j]:.4f}\n"
+                 f"xbias{j} en{j} vb1_{j} vb2_{j} vb3_{j} vboff{j} vdd{j} 0 var_bias\n")
+
+    # the unmoved varactor and one with each segment moved
+    text += "\n* tuning voltage\nvtune vtune 0 0.2\n\n* unmoved varactor\nvpc tp tpc 0\nvnc tn tnc 0\n" \
+            "xvarc tpc tnc vtune vb1 vb2 vb3 0 vco_varactor\n\n* each segment on another supply's tap\n"
+    currents = ["i(vpc)", "i(vnc)"]
+    for k in range(SEGMENTS):
+        for j in others:
+            taps = [f"vb{n + 1}_{j}" if n == k else f"vb{n + 1}" for n in range(SEGMENTS)]
+            text += (f"vp{k}_{j} tp tp{k}_{j} 0\nvn{k}_{j} tn tn{k}_{j} 0\n"
+                     f"xvar{k}_{j} tp{k}_{j} tn{k}_{j} vtune {' '.join(taps)} 0 vco_varactor\n")
+            currents += [f"i(vp{k}_{j})", f"i(vn{k}_{j})"]
+    taps = [f"v(vb{n + 1})" for n in range(SEGMENTS)] + \
+           [f"v(vb{n + 1}_{j})" for j in others for n in range(SEGMENTS)]
+    start = BLOCK_RUN - BLOCK_PERIODS / frequency - 0.1e-9
+    lines = ["op", f"wrdata segment_taps.txt {' '.join(taps)}", "destroy all", f"alterparam fd={frequency:.6e}"]
+    for m, amplitude in enumerate(SEGMENT_AMPLITUDES):
+        lines += [f"alterparam amp={amplitude}", "reset"]
+        for i, point in enumerate(rows):
+            lines += [f"alter vtune dc={point:.6f}",
+                      f"tran {BLOCK_STEP} {BLOCK_RUN:.4e} {start:.4e} {BLOCK_STEP}",
+                      f"wrdata segment_{m}_{i}.txt v(tp) v(tn) {' '.join(currents)}",
+                      "destroy all"]
+    run_ngspice(folder, "segments", text + "\n" + control(lines))
+
+    # read the taps
+    path = os.path.join(folder, "segment_taps.txt")
+    levels = model_fit.read_wrdata(path)
+    corner_taps = [float(model_fit.column(levels, f"v(vb{n + 1})", path)[0]) for n in range(SEGMENTS)]
+    fractions = [tap / vdd for tap in corner_taps]
+    biases = [[0.0] * len(supplies) for _ in range(SEGMENTS)]
+    for n in range(SEGMENTS):
+        biases[n][corner] = corner_taps[n]
+        for j in others:
+            biases[n][j] = float(model_fit.column(levels, f"v(vb{n + 1}_{j})", path)[0])
+    progress("taps at " + ", ".join(f"{fraction:.4f}" for fraction in fractions) + " of the supply")
+
+    # read each segment's change against the unmoved varactor
+    change = np.zeros((SEGMENTS, len(supplies), len(rows), len(SEGMENT_AMPLITUDES)))
+    for m in range(len(SEGMENT_AMPLITUDES)):
+        for i in range(len(rows)):
+            path = os.path.join(folder, f"segment_{m}_{i}.txt")
+            columns = model_fit.read_wrdata(path)
+            t = model_fit.column(columns, "time", path)
+            differential = model_fit.column(columns, "v(tp)", path) - model_fit.column(columns, "v(tn)", path)
+
+            def capacitance(name):
+                current = 0.5 * (model_fit.column(columns, f"i(vp{name})", path)
+                                 - model_fit.column(columns, f"i(vn{name})", path))
+                y = model_fit.admittance(t, differential, current, frequency, t[-1], BLOCK_PERIODS)
+                return model_fit.susceptance_capacitance(y, frequency)
+
+            unmoved = capacitance("c")
+            for k in range(SEGMENTS):
+                for j in others:
+                    change[k, j, i, m] = capacitance(f"{k}_{j}") - unmoved
+            os.remove(path)
+        middle = min(range(len(rows)), key=lambda i: abs(rows[i] - vdd / 2))
+        progress(f"segments at {SEGMENT_AMPLITUDES[m]:.2f} V, vtune {rows[middle]:.2f} V: " + ", ".join(
+            f"{k + 1} {change[k, j, middle, m] * 1e15:+.2f} fF at {supplies[j]:.2f} V"
+            for k in range(SEGMENTS) for j in others))
+    return fractions, biases, supplies, rows, change
+
+
+# core driven in place
+
+def residual_drives(settings, folder, name, points, inductance, resistance):
+    """Drive the core at each point and return its capacitance and net conductance there.
+
+    A point is a dict of code, vtune, supply, frequency, amplitude and harmonics. The net conductance
+    is the drive's real admittance with the inductor, which the model's own balance makes
+    zero at its operating point."""
+    lines = []
+    for n, point in enumerate(points):
+        frequency = point["frequency"]
+        start = RESIDUAL_RUN - 2 * CORE_PERIODS / frequency - 0.1e-9
+        supply = point["supply"]
+        for order in HARMONICS:
+            peak, phase = point["harmonics"][order]
+            lines += [f"alterparam amp{order}={peak:.6e}", f"alterparam phase{order}={phase:.4f}"]
+        lines += [f"alterparam fd={frequency:.6e}", f"alterparam amp={point['amplitude']:.6f}",
+                  f"alterparam vdd={supply:.6f}", f"alterparam vlogic={supply:.6f}", "reset",
+                  f"alter vtune dc={point['vtune']:.6f}",
+                  f"alter vband0 dc={supply * int(point['code'][1]):.6f}",
+                  f"alter vband1 dc={supply * int(point['code'][0]):.6f}",
+                  f"tran {CORE_STEP} {RESIDUAL_RUN:.4e} {start:.4e} {CORE_STEP}",
+                  f"wrdata {name}_{n}.txt v(tp) v(tn) i(vdrv)",
+                  "destroy all"]
+    run_ngspice(folder, name, core_circuit(settings, "Core driven in place") + control(lines))
+
+    results = []
+    for n, point in enumerate(points):
+        path = os.path.join(folder, f"{name}_{n}.txt")
+        columns = model_fit.read_wrdata(path)
+        t = model_fit.column(columns, "time", path)
+        differential = model_fit.column(columns, "v(tp)", path) - model_fit.column(columns, "v(tn)", path)
+        current = -model_fit.column(columns, "i(vdrv)", path)
+        frequency = point["frequency"]
+        series = model_fit.series_admittance(frequency, inductance, resistance)
+        total = model_fit.admittance(t, differential, current, frequency, t[-1], CORE_PERIODS)
+        earlier = model_fit.admittance(t, differential, current, frequency,
+                                       t[-1] - CORE_PERIODS / frequency, CORE_PERIODS)
+        capacitance = model_fit.susceptance_capacitance(total - series, frequency)
+        drift = abs(capacitance / model_fit.susceptance_capacitance(earlier - series, frequency) - 1)
+        if drift > SETTLE_TOLERANCE:
+            raise ModelError(f"{path}: core capacitance still drifts by {drift * 100:.2f} % between windows")
+        results.append({"capacitance": capacitance, "net_conductance": total.real})
+        progress(f"core in place, code {point['code']}, vtune {point['vtune']:.2f} V, {point['supply']:.2f} V, "
+                 f"{frequency / 1e9:.5f} GHz, {point['amplitude']:.3f} V: {capacitance * 1e15:.2f} fF, "
+                 f"net {total.real * 1e3:+.4f} mS")
+    return results
+
+
+def harmonic_drive(core, frequency, amplitude, capacitance, inductance, resistance):
+    """Return each harmonic's peak and phase in degrees for the drive's sources.
+
+    Each is the voltage that the core's harmonic current, read with a pure sine of the
+    same swing at mid vtune, sets across the core's capacitance and the inductor at that
+    harmonic. The fundamental is sin(wt), so the k-th harmonic's phasor turns by (-j)^k."""
+    drive = {}
+    for order in HARMONICS:
+        source = complex(float(np.interp(amplitude, AMPLITUDES, [row["sources"][order].real for row in core])),
+                         float(np.interp(amplitude, AMPLITUDES, [row["sources"][order].imag for row in core])))
+        omega = 2 * math.pi * frequency * order
+        tank = 1j * omega * capacitance + 1.0 / (resistance + 1j * omega * inductance)
+        voltage = -source / tank * (-1j) ** order
+        drive[order] = (abs(voltage), math.degrees(cmath.phase(voltage)) + 90.0)
+    return drive
+
+
 # parameter file
 
-def parameters(settings, inductance, resistance, fixed, core, unit, sweep, cv, grid, delay):
-    """Return the model's parameters as (name, value) pairs."""
+def parameters(settings, inductance, resistance, fixed, core, unit, sweep, cv, grid, delay, parts):
+    """Return the model's parameters as (name, value) pairs.
+
+    parts holds the segments (fractions, biases, supplies, rows, change), the core's shift
+    in place along each band's tuning range (vtunes, cap[band][i], conductance[band][i])
+    and at the segment supplies with no unit and with three (cap[c][j], conductance[c][j])."""
     middle = settings["vdd"] / 2
     small = core[0]
     pairs = [
@@ -507,6 +722,36 @@ def parameters(settings, inductance, resistance, fixed, core, unit, sweep, cv, g
         pairs.append((f"vtune_v[{i}]", point))
         for k in range(len(AMPLITUDES)):
             pairs.append((f"varactor_cap_f[{i}][{k}]", cv[i, k]))
+
+    # segments against their own taps
+    fractions, biases, supplies, rows, change = parts["segments"]
+    pairs += [("segment_supply_points", len(supplies)), ("segment_vtune_points", len(rows)),
+              ("segment_amplitude_points", len(SEGMENT_AMPLITUDES))]
+    pairs += [(f"segment_vtune_v[{i}]", row) for i, row in enumerate(rows)]
+    pairs += [(f"segment_amplitude_v[{m}]", amplitude) for m, amplitude in enumerate(SEGMENT_AMPLITUDES)]
+    for k in range(SEGMENTS):
+        pairs.append((f"tap_fraction[{k}]", fractions[k]))
+        for j in range(len(supplies)):
+            pairs.append((f"segment_bias_v[{k}][{j}]", biases[k][j]))
+            for i in range(len(rows)):
+                for m in range(len(SEGMENT_AMPLITUDES)):
+                    pairs.append((f"segment_change_f[{k}][{j}][{i}][{m}]", change[k, j, i, m]))
+
+    # core in place along the tuning range and at the other supplies
+    vtunes, tuning_cap, tuning_conductance = parts["tuning"]
+    pairs.append(("tuning_points", len(vtunes)))
+    for i, point in enumerate(vtunes):
+        pairs.append((f"tuning_vtune_v[{i}]", point))
+        for c in range(len(BANDS)):
+            pairs += [(f"tuning_cap_shift_f[{c}][{i}]", tuning_cap[c][i]),
+                      (f"tuning_conductance_shift_s[{c}][{i}]", tuning_conductance[c][i])]
+    supply_cap, supply_conductance = parts["supply"]
+    pairs.append(("supply_points", len(supplies)))
+    for j, supply in enumerate(supplies):
+        pairs.append((f"supply_grid_v[{j}]", supply))
+        for c in range(2):
+            pairs += [(f"supply_cap_shift_f[{c}][{j}]", supply_cap[c][j]),
+                      (f"supply_conductance_shift_s[{c}][{j}]", supply_conductance[c][j])]
     return pairs
 
 
@@ -524,80 +769,202 @@ def read_figures(text):
     return figures
 
 
-def run_model(settings, folder, parameter_path):
-    """Return the model's frequency, swing and start-up in each band at mid vtune."""
+def compile_model(folder):
+    """Compile the model and its testbench, and return the binary's path."""
     binary = os.path.join(folder, "haulo_vco_tb.vvp")
     sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", binary] + sources,
                             capture_output=True, text=True)
     if result.returncode != 0 or result.stderr.strip():
         raise ModelError(f"iverilog: {(result.stderr or result.stdout).strip()[:400]}")
+    return binary
 
+
+def run_model(folder, binary, parameter_path, points, name):
+    """Return the model's figures at each (band, supply, vtune) point."""
     results = {}
-    for code in BANDS:
+    for code, supply, vtune in points:
         arguments = ["vvp", "-n", binary, f"+haulo_params={parameter_path}", f"+band={code}",
-                     f"+vdd={settings['vdd']}", f"+vtune={settings['vdd'] / 2}",
-                     f"+window_start_ns={WINDOW_START * 1e9}", f"+stop_ns={TRANSISTOR_STOP * 1e9}"]
+                     f"+vdd={supply}", f"+vtune={vtune}",
+                     f"+window_start_ns={WINDOW_START * 1e9}", f"+stop_ns={MID_STOP * 1e9}"]
         result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
-        with open(os.path.join(folder, f"model_{code}.log"), "w") as handle:
+        stem = f"{name}_{code}_{supply:.3f}_{vtune:.3f}".replace(".", "p")
+        with open(os.path.join(folder, f"{stem}.log"), "w") as handle:
             handle.write(result.stdout + result.stderr)
         if result.returncode != 0:
-            raise ModelError(f"model, band {code}: vvp exit status {result.returncode}: "
-                             f"{(result.stdout + result.stderr).strip()[-400:]}")
+            raise ModelError(f"model, band {code}, {supply} V, vtune {vtune} V: vvp exit status "
+                             f"{result.returncode}: {(result.stdout + result.stderr).strip()[-400:]}")
         figures = read_figures(result.stdout)
-        needed = ("f_model_ghz", "swing_vppd", "startup_ns", "crossings")
-        missing = [name for name in needed if name not in figures]
+        needed = ("f_model_ghz", "swing_vppd", "startup_ns", "crossings", "amplitude_v", "capacitance_f", "frequency_hz")
+        missing = [figure for figure in needed if figure not in figures]
         if missing:
-            raise ModelError(f"model, band {code}: no {', '.join(missing)} in its output")
-        results[code] = figures
-        progress(f"model band {code}: {figures['f_model_ghz']:.5f} GHz from {figures['crossings']:.0f} "
-                 f"crossings, {figures['swing_vppd']:.3f} Vppd, start-up {figures['startup_ns']:.1f} ns")
+            raise ModelError(f"model, band {code}, {supply} V, vtune {vtune} V: no {', '.join(missing)} in its output")
+        results[(code, supply, vtune)] = figures
+    progress(f"model: {len(points)} {name} points run")
     return results
 
 
 # transistors
 
-def transistors(settings, folder):
-    """Return the whole oscillator's frequency, swing and start-up in each band at mid vtune."""
+def kvco_vtunes(vdd):
+    """Return the KVCO points, mid vtune and steps either side."""
+    return [round(vdd / 2 + KVCO_STEP * k, 6) for k in range(-KVCO_SIDE, KVCO_SIDE + 1)]
+
+
+def schedule(vdd, code):
+    """Return a band's transient as (vtune, supply, start, stop) points.
+
+    Mid vtune comes first, from the en edge. The points below follow downward, then
+    those above upward, and for the pushing bands vtune held at 0.9 V at each supply,
+    the corner's first. Every time falls on whole nanoseconds."""
+    middle = round(vdd / 2, 6)
+    vtunes = kvco_vtunes(vdd)
+    order = [v for v in reversed(vtunes) if v < middle] + [v for v in vtunes if v > middle]
+    wanted = [(v, vdd) for v in order]
+    if code in PUSHING_BANDS:
+        others = sorted((s for s in segment_supplies(vdd) if abs(s - vdd) > 1e-3), key=lambda s: (abs(s - vdd), s))
+        wanted += [(PUSHING_VTUNE, supply) for supply in [vdd] + others]
+    points = [(middle, vdd, 0.0, MID_STOP)]
+    for vtune, supply in wanted:
+        if any(abs(vtune - v) < 1e-6 and abs(supply - s) < 1e-6 for v, s, _, _ in points):
+            continue
+        previous = points[-1]
+        settle = SETTLE_BASE + SETTLE_PER_VTUNE * abs(vtune - previous[0]) + SETTLE_PER_SUPPLY * abs(supply - previous[1])
+        start = previous[3]
+        stop = start + round((settle + READ_TIME) * 1e9) * 1e-9
+        points.append((vtune, supply, start, stop))
+    return points
+
+
+def pwl(points, value, before=None):
+    """Return a PWL vector that holds value(point) over each point, with EDGE ramps between.
+
+    before gives (time, value) pairs ahead of the first point, for the pins' en edge."""
+    pairs = list(before or [(0.0, value(points[0]))])
+    for previous, point in zip(points, points[1:]):
+        pairs += [(point[2], value(previous)), (point[2] + EDGE, value(point))]
+    return "[ " + " ".join(f"{t:.6e} {v:.6f}" for t, v in pairs) + " ]"
+
+
+def transistor_deck(settings, code, points):
+    """Return the whole oscillator's deck for one band, vtune and the supply stepped."""
     fixture = os.path.join(ROOT, "benches", "fixture.inc")
-    text = deck_head("Whole oscillator at mid vtune", settings) + f"""\
-.param bit0=0 bit1=0 ts={STEP:.3g} pins_set=0
+    text = deck_head(f"Whole oscillator in band {code}, stepped", settings) + f"""\
+.param bit0={code[1]} bit1={code[0]} ts={STEP:.3g} pins_set=0
 .include {fixture}
 
-* vtune at its midpoint
-vvt vtune_src 0 dc {{vdd/2}}
+* vtune through its steps
+* A source holds the pin itself, since the fixture's 10 kohm and 5 pF would take 50 ns
+* to follow each step.
+vvt vtune_src 0 pwl{pwl(points, lambda point: point[0]).replace("[", "(").replace("]", ")")}
+vstiff vtune vtune_src 0
 
 """
-    lines = ["save v(tp) v(tn) v(outp) v(outn) v(vtune)"]
-    for code in BANDS:
-        lines += [f"alterparam bit0={code[1]}", f"alterparam bit1={code[0]}", "reset",
-                  f"tran {STEP:.3g} {TRANSISTOR_STOP:.4e} 0 {STEP:.3g}",
-                  f"wrdata vco_{code}.txt v(tp) v(tn) v(outp) v(outn) v(vtune)",
-                  "destroy all"]
-    run_ngspice(folder, "transistors", text + control(lines))
+    lines = ["save v(tp) v(tn) v(vtune) v(vdd)"]
 
-    results = {}
-    for code in BANDS:
-        path = os.path.join(folder, f"vco_{code}.txt")
-        columns = model_fit.read_wrdata(path)
-        t = model_fit.column(columns, "time", path)
-        differential = model_fit.column(columns, "v(tp)", path) - model_fit.column(columns, "v(tn)", path)
-        output = model_fit.column(columns, "v(outp)", path) - model_fit.column(columns, "v(outn)", path)
-        frequency, count = model_fit.trace_frequency(t, differential, WINDOW_START, TRANSISTOR_STOP)
-        periods = int(0.9 * (TRANSISTOR_STOP - WINDOW_START) * frequency)
-        inside = t >= WINDOW_START
-        results[code] = {
-            "frequency": frequency,
-            "swing": 2 * abs(model_fit.harmonic(t, differential, frequency, 1, t[-1], periods)),
-            "swing_pp": float(np.ptp(differential[inside])),
-            "out_swing": 2 * abs(model_fit.harmonic(t, output, frequency, 1, t[-1], periods)),
-            "startup": model_fit.first_time_above(t, differential, STARTUP_LEVEL, EN_EDGE) - EN_EDGE,
-            "vtune": float(np.mean(model_fit.column(columns, "v(vtune)", path)[inside])),
-        }
-        progress(f"transistors band {code}: {frequency / 1e9:.5f} GHz from {count} crossings, "
-                 f"{results[code]['swing']:.3f} Vppd, start-up {results[code]['startup'] * 1e9:.1f} ns, "
-                 f"vtune {results[code]['vtune']:.4f} V")
-    return results
+    # step the supplies, with the pins following them
+    if any(abs(point[1] - points[0][1]) > 1e-6 for point in points):
+        supply = lambda point: point[1]
+        lines += [f"alter @vdd[pwl] = {pwl(points, supply)}",
+                  f"alter @vdiv[pwl] = {pwl(points, supply)}",
+                  f"alter @ven[pwl] = {pwl(points, supply, [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, points[0][1])])}"]
+        for bit, name in ((code[1], "vband0"), (code[0], "vband1")):
+            if bit == "1":
+                lines.append(f"alter @{name}[pwl] = {pwl(points, supply, [(0.0, 0.0), (0.5e-9, 0.0), (0.6e-9, points[0][1])])}")
+    lines += [f"tran {STEP:.3g} {points[-1][3]:.4e} 0 {STEP:.3g}",
+              f"wrdata vco_{code}.txt v(tp) v(tn) v(vtune) v(vdd)"]
+    return text + control(lines)
+
+
+def transistor_band(settings, folder, code):
+    """Return one band's whole-oscillator figures at mid vtune and its frequency at every point."""
+    points = schedule(settings["vdd"], code)
+    run_ngspice(folder, f"transistors_{code}", transistor_deck(settings, code, points))
+    path = os.path.join(folder, f"vco_{code}.txt")
+    columns = model_fit.read_wrdata(path)
+    t = model_fit.column(columns, "time", path)
+    differential = model_fit.column(columns, "v(tp)", path) - model_fit.column(columns, "v(tn)", path)
+
+    # mid vtune: frequency, swing and start-up
+    frequency, count = model_fit.trace_frequency(t, differential, WINDOW_START, MID_STOP)
+    periods = int(0.9 * (MID_STOP - WINDOW_START) * frequency)
+    mid = {
+        "frequency": frequency,
+        "swing": 2 * abs(model_fit.harmonic(t, differential, frequency, 1, MID_STOP, periods)),
+        "startup": model_fit.first_time_above(t, differential, STARTUP_LEVEL, EN_EDGE) - EN_EDGE,
+    }
+
+    # every point, read over its last periods, with its pins checked
+    steps = model_fit.step_frequencies(t, differential, [point[3] for point in points], READ_TIME)
+    frequencies = {}
+    for (vtune, supply, start, stop), (f, drift) in zip(points, steps):
+        inside = (t >= stop - READ_TIME) & (t <= stop)
+        held = float(np.mean(model_fit.column(columns, "v(vtune)", path)[inside]))
+        fed = float(np.mean(model_fit.column(columns, "v(vdd)", path)[inside]))
+        if abs(held - vtune) > 1e-3 or abs(fed - supply) > 1e-3:
+            raise ModelError(f"{path}: at {stop * 1e9:.0f} ns vtune reads {held:.4f} V and vdd {fed:.4f} V, "
+                             f"set to {vtune} and {supply} V")
+        if abs(drift) > DRIFT_TOLERANCE:
+            raise ModelError(f"{path}: band {code}, vtune {vtune} V, {supply} V: the frequency still drifts "
+                             f"by {drift * 1e6:.0f} ppm across its read window")
+        frequencies[(vtune, supply)] = f
+        progress(f"transistors band {code}, vtune {vtune:.2f} V, {supply:.2f} V: {f / 1e9:.5f} GHz "
+                 f"(drift {drift * 1e6:+.0f} ppm)")
+    progress(f"transistors band {code}: {frequency / 1e9:.5f} GHz at mid vtune from {count} crossings, "
+             f"{mid['swing']:.3f} Vppd, start-up {mid['startup'] * 1e9:.1f} ns")
+    return {"mid": mid, "points": frequencies}
+
+
+class Lane:
+    """Hand out queued runs to whichever thread asks, and keep their results."""
+
+    def __init__(self, jobs):
+        self.jobs = list(jobs)
+        self.results = {}
+        self.failure = None
+        self.condition = threading.Condition()
+
+    def add_first(self, jobs):
+        with self.condition:
+            self.jobs[:0] = jobs
+
+    def run(self, job):
+        key, work = job
+        try:
+            value = work()
+        except BaseException as error:
+            with self.condition:
+                self.failure = error
+                self.jobs.clear()
+                self.condition.notify_all()
+            raise
+        with self.condition:
+            self.results[key] = value
+            self.condition.notify_all()
+
+    def drain(self):
+        """Run queued jobs until none is left."""
+        while True:
+            with self.condition:
+                if not self.jobs:
+                    return
+                job = self.jobs.pop(0)
+            self.run(job)
+
+    def wait_for(self, keys):
+        """Run queued jobs until every key has its result, and return them."""
+        while True:
+            with self.condition:
+                if self.failure is not None:
+                    raise ModelError(f"a run beside this one failed: {self.failure}")
+                if all(key in self.results for key in keys):
+                    return [self.results[key] for key in keys]
+                job = self.jobs.pop(0) if self.jobs else None
+                if job is None:
+                    # another thread holds the runs still missing
+                    self.condition.wait()
+                    continue
+            self.run(job)
 
 
 def main(argv=None):
@@ -609,17 +976,124 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
     progress(f"model bench at {settings['SIGNOFF_CORNER']}, {settings['vdd']} V, {settings['temp']} C")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        return compare(settings, folder, began, pool)
+    return compare(settings, folder, began)
 
 
-def compare(settings, folder, began, pool):
+def model_parameters(settings, folder, blocks, parts, name):
+    """Write a parameter file and return its path."""
+    pairs = parameters(settings, *blocks, parts)
+    path = os.path.join(folder, f"{name}.txt")
+    model_fit.write_parameters(path, pairs,
+                               [f"Haulo model parameters at {settings['SIGNOFF_CORNER']}, from the model bench's block runs"])
+    return path
+
+
+def tuning_shifts(vtunes, residuals):
+    """Return each band's shift along the tuning range from the residuals in place.
+
+    residuals maps a band to its residual at each vtune. Bands 00 and 11 take theirs
+    whole. Bands 01 and 10 take only their change from mid vtune, on an offset shared
+    out by the units on between 00's and 11's at mid vtune, so that a unit driven from
+    the wrong bit still shows at mid vtune."""
+    middle = len(vtunes) // 2
+    rows = []
+    for units, code in enumerate(BANDS):
+        row = list(residuals[code])
+        if code not in ("00", "11"):
+            offset = residuals["00"][middle] + units / 3 * (residuals["11"][middle] - residuals["00"][middle])
+            row = [value - row[middle] + offset for value in row]
+        rows.append(row)
+    return rows
+
+
+def drive_point(figures, point, blocks):
+    """Return the core drive at a model point: its code, vtune, supply, frequency, swing and harmonics."""
+    code, supply, vtune = point
+    inductance, resistance, core = blocks[0], blocks[1], blocks[3]
+    frequency, amplitude = figures["frequency_hz"], figures["amplitude_v"]
+    return {"code": code, "vtune": vtune, "supply": supply, "frequency": frequency, "amplitude": amplitude,
+            "harmonics": harmonic_drive(core, frequency, amplitude, figures["capacitance_f"], inductance, resistance)}
+
+
+def calibrate(settings, folder, binary, blocks, parts, inductance, resistance, lane):
+    """Add the core's shift in place along each band's tuning range and at the other supplies.
+
+    The core is driven along each band's tuning range at the model's own frequency and
+    swing, and at codes 00 and 11 and mid vtune at the other supplies; the model takes
+    what the drive adds to its own capacitance and conductance there."""
+    vdd = settings["vdd"]
+    vtunes = kvco_vtunes(vdd)
+    supplies = parts["segments"][2]
+
+    # along the tuning range
+    path = model_parameters(settings, folder, blocks, parts, "model_params_blocks")
+    points = [(code, vdd, vtune) for code in BANDS for vtune in vtunes]
+    model = run_model(folder, binary, path, points, "blocks")
+    drive_points = [drive_point(model[point], point, blocks) for point in points]
+
+    # two halves, so that either thread may take one
+    half = len(drive_points) // 2
+    names = ["core_tuning_low", "core_tuning_high"]
+    lane.add_first([(name, functools.partial(residual_drives, settings, folder, name, part, inductance, resistance))
+                    for name, part in zip(names, (drive_points[:half], drive_points[half:]))])
+    low, high = lane.wait_for(names)
+    cap = {code: [0.0] * len(vtunes) for code in BANDS}
+    conductance = {code: [0.0] * len(vtunes) for code in BANDS}
+    for (code, _, vtune), drive in zip(points, low + high):
+        i = vtunes.index(vtune)
+        cap[code][i] = drive["capacitance"] - model[(code, vdd, vtune)]["capacitance_f"]
+        conductance[code][i] = drive["net_conductance"]
+    parts["tuning"] = (vtunes, tuning_shifts(vtunes, cap), tuning_shifts(vtunes, conductance))
+    for code in BANDS:
+        progress(f"core in place along band {code}: " + ", ".join(
+            f"{vtune:.2f} V {cap[code][i] * 1e15:+.2f} fF" for i, vtune in enumerate(vtunes)))
+
+    # at the other supplies
+    path = model_parameters(settings, folder, blocks, parts, "model_params_tuning")
+    others = [supply for supply in supplies if abs(supply - vdd) > 1e-3]
+    points = [(code, supply, vdd / 2) for code in ("00", "11") for supply in others]
+    model = run_model(folder, binary, path, points, "tuning")
+    drives = residual_drives(settings, folder, "core_supply", [drive_point(model[point], point, blocks) for point in points],
+                             inductance, resistance)
+    supply_cap = [[0.0] * len(supplies) for _ in range(2)]
+    supply_conductance = [[0.0] * len(supplies) for _ in range(2)]
+    for (code, supply, vtune), drive in zip(points, drives):
+        c, j = (0 if code == "00" else 1), supplies.index(supply)
+        supply_cap[c][j] = drive["capacitance"] - model[(code, supply, vtune)]["capacitance_f"]
+        supply_conductance[c][j] = drive["net_conductance"]
+    parts["supply"] = (supply_cap, supply_conductance)
+    progress("core in place at the other supplies: " + ", ".join(
+        f"code {code} {supply:.2f} V {supply_cap[c][j] * 1e15:+.2f} fF, {supply_conductance[c][j] * 1e3:+.4f} mS"
+        for c, code in enumerate(("00", "11")) for j, supply in enumerate(supplies)))
+
+
+def compare(settings, folder, began):
     """Set the parameters from the block runs, run the model and compare it with the transistors."""
-    # Start the whole oscillator first, in its own ngspice process beside the block runs,
-    # because it needs none of their results and is the longest run.
-    circuit_run = pool.submit(transistors, settings, folder)
+    vdd = settings["vdd"]
 
-    # simulate the blocks
+    # Queue the whole oscillator's bands, the longest runs, on a second thread. The main
+    # thread runs the blocks, then helps with whatever bands are left.
+    lane = Lane([(code, functools.partial(transistor_band, settings, folder, code))
+                 for code in ("00", "11", "10", "01")])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        helper = pool.submit(lane.drain)
+        try:
+            parameter_path = build(settings, folder, lane)
+            model = final_model_runs(settings, folder, parameter_path)
+        except BaseException:
+            with lane.condition:
+                lane.jobs.clear()
+            raise
+        lane.drain()
+        helper.result()
+    circuit = {code: lane.results[code] for code in BANDS}
+    report(settings, model, circuit)
+    progress(f"run took {time.monotonic() - began:.0f} s")
+    return 0
+
+
+def build(settings, folder, lane):
+    """Simulate the blocks, drive the core in place and write the final parameter file."""
     inductance, resistance, fixed = passives(settings, folder)
     lowest, highest = drive_frequencies(settings, folder, inductance, resistance)
     core = core_drive(settings, folder, highest, inductance, resistance)
@@ -627,6 +1101,7 @@ def compare(settings, folder, began, pool):
     grid = vtune_grid(settings["vdd"])
     cv = varactor(settings, folder, highest, grid)
     delay = bias_delay(settings, folder)
+    parts = {"segments": segments(settings, folder, highest, grid)}
 
     # sweep the core's frequency at band 00's swing
     swing = model_fit.loss_amplitude(AMPLITUDES, [row["conductance"] for row in core],
@@ -635,34 +1110,86 @@ def compare(settings, folder, began, pool):
     frequencies = np.linspace(lowest * (1 - FREQUENCY_MARGIN), highest * (1 + FREQUENCY_MARGIN), FREQUENCY_POINTS)
     sweep = core_sweep(settings, folder, frequencies, swing, inductance, resistance)
 
-    # write and print the parameters
-    pairs = parameters(settings, inductance, resistance, fixed, core, unit, sweep, cv, grid, delay)
-    parameter_path = os.path.join(folder, "model_params.txt")
-    model_fit.write_parameters(parameter_path, pairs,
-                               [f"Haulo model parameters at {settings['SIGNOFF_CORNER']}, from the model bench's block runs"])
+    # drive the core in place, then write and print the parameters
+    blocks = (inductance, resistance, fixed, core, unit, sweep, cv, grid, delay)
+    supplies = parts["segments"][2]
+    ends = kvco_vtunes(settings["vdd"])
+    parts["tuning"] = ([ends[0], ends[-1]], [[0.0, 0.0]] * len(BANDS), [[0.0, 0.0]] * len(BANDS))
+    parts["supply"] = ([[0.0] * len(supplies)] * 2, [[0.0] * len(supplies)] * 2)
+    binary = compile_model(folder)
+    calibrate(settings, folder, binary, blocks, parts, inductance, resistance, lane)
+    parameter_path = model_parameters(settings, folder, blocks, parts, "model_params")
     progress(f"parameters in {parameter_path}:")
     with open(parameter_path) as handle:
         for line in handle:
             progress(f"  {line.rstrip()}")
+    return parameter_path
 
-    # compare the model with the transistors
-    model = run_model(settings, folder, parameter_path)
-    circuit = circuit_run.result()
-    errors, worst = model_fit.band_errors({code: model[code]["f_model_ghz"] * 1e9 for code in BANDS},
-                                          {code: circuit[code]["frequency"] for code in BANDS})
 
-    # report
+def comparison_points(vdd):
+    """Return the model's points: every band at the KVCO points, the pushing bands at 0.9 V."""
+    points = [(code, vdd, vtune) for code in BANDS for vtune in kvco_vtunes(vdd)]
+    points += [(code, supply, PUSHING_VTUNE) for code in PUSHING_BANDS for supply in segment_supplies(vdd)]
+    return list(dict.fromkeys(points))
+
+
+def final_model_runs(settings, folder, parameter_path):
+    binary = os.path.join(folder, "haulo_vco_tb.vvp")
+    return run_model(folder, binary, parameter_path, comparison_points(settings["vdd"]), "final")
+
+
+def label(value):
+    return f"{value:.2f}".replace(".", "v")
+
+
+def report(settings, model, circuit):
+    """Print each band's mid-vtune comparison, then the KVCO and pushing errors."""
+    vdd = settings["vdd"]
+    middle = round(vdd / 2, 6)
+    missing = [code for code in BANDS if code not in circuit]
+    if missing:
+        raise ModelError(f"no transistor run for band(s) {', '.join(missing)}")
+
+    # mid vtune
+    errors, worst = model_fit.band_errors({code: model[(code, vdd, middle)]["f_model_ghz"] * 1e9 for code in BANDS},
+                                          {code: circuit[code]["mid"]["frequency"] for code in BANDS})
     for code in BANDS:
-        print(f"f_model_{code}_ghz = {model[code]['f_model_ghz']:.6f}")
-        print(f"f_transistor_{code}_ghz = {circuit[code]['frequency'] / 1e9:.6f}")
+        ours, theirs = model[(code, vdd, middle)], circuit[code]["mid"]
+        print(f"f_model_{code}_ghz = {ours['f_model_ghz']:.6f}")
+        print(f"f_transistor_{code}_ghz = {theirs['frequency'] / 1e9:.6f}")
         print(f"err_{code}_pct = {errors[code]:.4f}")
-        print(f"swing_model_{code}_vppd = {model[code]['swing_vppd']:.4f}")
-        print(f"swing_transistor_{code}_vppd = {circuit[code]['swing']:.4f}")
-        print(f"startup_model_{code}_ns = {model[code]['startup_ns']:.2f}")
-        print(f"startup_transistor_{code}_ns = {circuit[code]['startup'] * 1e9:.2f}")
-    progress(f"worst band {worst}, run took {time.monotonic() - began:.0f} s")
+        print(f"swing_model_{code}_vppd = {ours['swing_vppd']:.4f}")
+        print(f"swing_transistor_{code}_vppd = {theirs['swing']:.4f}")
+        print(f"startup_model_{code}_ns = {ours['startup_ns']:.2f}")
+        print(f"startup_transistor_{code}_ns = {theirs['startup'] * 1e9:.2f}")
+
+    # KVCO along each band at the corner's supply
+    vtunes = kvco_vtunes(vdd)
+    ours = {code: model_fit.slopes({v: model[(code, vdd, v)]["f_model_ghz"] * 1e9 for v in vtunes}) for code in BANDS}
+    theirs = {code: model_fit.slopes({v: circuit[code]["points"][(v, vdd)] for v in vtunes}) for code in BANDS}
+    kvco_errors, kvco_worst = model_fit.slope_errors(ours, theirs)
+    for code in BANDS:
+        for (centre, slope), (_, reference) in zip(ours[code], theirs[code]):
+            print(f"kvco_model_{code}_{label(centre)}_mhz_v = {slope / 1e6:.2f}")
+            print(f"kvco_transistor_{code}_{label(centre)}_mhz_v = {reference / 1e6:.2f}")
+
+    # pushing at vtune held
+    supplies = segment_supplies(vdd)
+    ours = {code: model_fit.slopes({s: model[(code, s, PUSHING_VTUNE)]["f_model_ghz"] * 1e9 for s in supplies})
+            for code in PUSHING_BANDS}
+    theirs = {code: model_fit.slopes({s: circuit[code]["points"][(PUSHING_VTUNE, s)] for s in supplies})
+              for code in PUSHING_BANDS}
+    pushing_errors, pushing_worst = model_fit.slope_errors(ours, theirs)
+    for code in PUSHING_BANDS:
+        for (centre, slope), (_, reference) in zip(ours[code], theirs[code]):
+            print(f"pushing_model_{code}_{label(centre)}_mhz_v = {slope / 1e6:.2f}")
+            print(f"pushing_transistor_{code}_{label(centre)}_mhz_v = {reference / 1e6:.2f}")
+
+    progress(f"worst band {worst}; worst KVCO band {kvco_worst[0]} at {kvco_worst[1]:.2f} V; "
+             f"worst pushing band {pushing_worst[0]} at {pushing_worst[1]:.2f} V")
     print(f"model_err_pct = {abs(errors[worst]):.4f}")
-    return 0
+    print(f"kvco_err_pct = {abs(kvco_errors[kvco_worst]):.4f}")
+    print(f"pushing_err_pct = {abs(pushing_errors[pushing_worst]):.4f}")
 
 
 if __name__ == "__main__":

@@ -224,3 +224,65 @@ def read_parameters(path):
                 raise ModelError(f"{path}:{number}: {words[0]} given twice")
             values[words[0]] = value
     return values
+
+
+def slopes(points):
+    """Return (centre, slope) pairs between neighbouring points of a {x: y} mapping.
+
+    KVCO and pushing are both read this way, as the difference quotient of frequency
+    between neighbouring vtune or supply points."""
+    xs = sorted(points)
+    if len(xs) < 2:
+        raise ModelError(f"{len(xs)} point(s), at least two needed for a slope")
+    pairs = []
+    for low, high in zip(xs, xs[1:]):
+        if high - low < 1e-6:
+            raise ModelError(f"points {low} and {high} coincide")
+        pairs.append((0.5 * (low + high), (points[high] - points[low]) / (high - low)))
+    return pairs
+
+
+def slope_errors(model, transistors):
+    """Return each slope's error in percent of the transistors' and the worst, by magnitude.
+
+    model and transistors map a band to its (centre, slope) pairs; the worst is a
+    (band, centre) key."""
+    errors = {}
+    for band in sorted(transistors):
+        if band not in model:
+            raise ModelError(f"band {band}: no model slopes")
+        theirs = dict(transistors[band])
+        ours = dict(model[band])
+        if sorted(theirs) != sorted(ours):
+            raise ModelError(f"band {band}: model and transistor slopes sit at different points")
+        for centre, slope in theirs.items():
+            if abs(slope) < 1e-9:
+                raise ModelError(f"band {band}: transistor slope at {centre:.3f} is zero")
+            errors[(band, centre)] = 100.0 * (ours[centre] - slope) / slope
+    if not errors:
+        raise ModelError("no slopes to compare")
+    worst = max(sorted(errors), key=lambda key: abs(errors[key]))
+    return errors, worst
+
+
+def step_frequencies(time, differential, stops, read_time, least=10):
+    """Return the frequency and its drift over the last read_time before each stop.
+
+    The drift is the second half's frequency over the first half's, less one."""
+    crossings = tuning.rising_crossings(time, differential)
+    results = []
+    for stop in stops:
+        start = stop - read_time
+        if start < time[0] or stop > time[-1] + 1e-15:
+            raise ModelError(f"read window {start:.4g} to {stop:.4g} s lies outside the trace")
+        middle = 0.5 * (start + stop)
+        halves = []
+        for low, high in ((start, middle), (middle, stop)):
+            inside = crossings[(crossings >= low) & (crossings <= high)]
+            if inside.size < least:
+                raise ModelError(f"{inside.size} rising crossings from {low:.4g} to {high:.4g} s, "
+                                 f"at least {least} needed")
+            halves.append((inside.size - 1) / (inside[-1] - inside[0]))
+        inside = crossings[(crossings >= start) & (crossings <= stop)]
+        results.append(((inside.size - 1) / (inside[-1] - inside[0]), halves[1] / halves[0] - 1))
+    return results

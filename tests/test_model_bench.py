@@ -327,14 +327,14 @@ def test_model_harmonic_shift(tmp_path, model_binary):
     assert figures["f_model_ghz"] * 1e9 < lossy * (1 - 1e-3)
 
 
-def test_model_follows_supply(tmp_path, model_binary):
-    print("lowering the supply by 10 % with a sloped varactor")
+def test_model_follows_supply_through_the_tail(tmp_path, model_binary):
+    print("lowering the supply by 10 % with a sloped varactor and flat segments")
     path = tmp_path / "params.txt"
     model_cases.write_parameter_file(path, model_cases.flat_parameters(varactor_slope=50e-15))
     vdd = 0.9 * model_cases.SUPPLY_V
 
-    # vtune at mid supply sees the taps' own midpoint, so the frequency stays
-    result, figures = run_model(model_binary, path, "00", vdd=vdd)
+    # vtune is not scaled with the supply, so at the same vtune the frequency stays
+    result, figures = run_model(model_binary, path, "00", vdd=vdd, vtune=model_cases.SUPPLY_V / 2)
     assert result.returncode == 0, result.stdout + result.stderr
     expected = model_cases.lossy_frequency(model_cases.band_capacitance("00"))
     assert figures["f_model_ghz"] * 1e9 == pytest.approx(expected, rel=1e-5)
@@ -342,11 +342,55 @@ def test_model_follows_supply(tmp_path, model_binary):
     # the tail current, and with it the swing, falls with the supply
     scale = (vdd - model_cases.TAIL_KNEE_V) / (model_cases.SUPPLY_V - model_cases.TAIL_KNEE_V)
     assert figures["swing_vppd"] == pytest.approx(2 * model_cases.steady_amplitude(expected, scale), rel=1e-4)
+    assert figures["amplitude_v"] == pytest.approx(model_cases.steady_amplitude(expected, scale), rel=1e-4)
 
     # a higher vtune lowers the capacitance and raises the frequency
-    result, figures = run_model(model_binary, path, "00", vdd=vdd, vtune=vdd / 2 + 0.2)
+    result, figures = run_model(model_binary, path, "00", vdd=vdd, vtune=model_cases.SUPPLY_V / 2 + 0.2)
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures["f_model_ghz"] * 1e9 > expected * 1.005
+
+
+@pytest.mark.parametrize("segment", [0, 2])
+def test_model_moves_each_segment_by_its_own_tap(tmp_path, model_binary, segment):
+    print(f"growing segment {segment + 1} by 100 fF per V of its tap, at 1.62 V")
+    path = tmp_path / "params.txt"
+    slopes = [0.0, 0.0, 0.0]
+    slopes[segment] = 100e-15
+    model_cases.write_parameter_file(path, model_cases.flat_parameters(segment_slopes=slopes))
+    vdd = 1.62
+    result, figures = run_model(model_binary, path, "00", vdd=vdd, vtune=0.9)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # the tap moves by its own fraction of the supply step
+    change = 100e-15 * model_cases.TAP_FRACTIONS[segment] * (vdd - model_cases.SUPPLY_V)
+    capacitance = model_cases.band_capacitance("00") + change
+    assert figures["capacitance_f"] == pytest.approx(capacitance, rel=1e-6)
+    assert figures["f_model_ghz"] * 1e9 == pytest.approx(model_cases.lossy_frequency(capacitance), rel=1e-5)
+
+
+@pytest.mark.parametrize("band, shift", [("00", 20e-15), ("01", -40e-15), ("10", 70e-15), ("11", 50e-15)])
+def test_model_reads_each_bands_tuning_shift(tmp_path, model_binary, band, shift):
+    print(f"shifting the core in place by a different amount in each band, band {band}")
+    path = tmp_path / "params.txt"
+    model_cases.write_parameter_file(path, model_cases.flat_parameters(tuning_shifts=(20e-15, -40e-15, 70e-15, 50e-15)))
+    result, figures = run_model(model_binary, path, band)
+    assert result.returncode == 0, result.stdout + result.stderr
+    capacitance = model_cases.band_capacitance(band) + shift
+    assert figures["capacitance_f"] == pytest.approx(capacitance, rel=1e-6)
+    assert figures["f_model_ghz"] * 1e9 == pytest.approx(model_cases.lossy_frequency(capacitance), rel=1e-5)
+
+
+@pytest.mark.parametrize("vdd, band, shift", [(1.71, "00", 15e-15), (1.89, "00", -15e-15), (1.71, "11", -30e-15),
+                                              (1.71, "01", 0.0), (1.71, "10", -15e-15)])
+def test_model_interpolates_the_supply_shift(tmp_path, model_binary, vdd, band, shift):
+    print(f"shifting the core in place by +30 fF at 1.62 V with no unit and -60 fF with three, "
+          f"read at {vdd} V in band {band}")
+    path = tmp_path / "params.txt"
+    model_cases.write_parameter_file(path, model_cases.flat_parameters(
+        supply_shifts=((30e-15, 0.0, -30e-15), (-60e-15, 0.0, 60e-15))))
+    result, figures = run_model(model_binary, path, band, vdd=vdd, vtune=0.9)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["capacitance_f"] == pytest.approx(model_cases.band_capacitance(band) + shift, rel=1e-6, abs=1e-20)
 
 
 def test_model_startup_delay(tmp_path, model_binary):
@@ -386,6 +430,8 @@ def test_model_enable_and_unknown_band(tmp_path):
 
 
 @pytest.mark.parametrize("fault, words", [("missing key", "no parameter series_resistance_ohm"),
+                                          ("missing segment", "no parameter segment_change_f\\[2\\]\\[1\\]\\[0\\]\\[1\\]"),
+                                          ("falling taps", "segment_bias_v\\[1\\] does not rise at 2"),
                                           ("garbled line", "expected a name and a number"),
                                           ("missing file", "cannot open"),
                                           ("no plusarg", "no \\+haulo_params")])
@@ -395,6 +441,10 @@ def test_model_stops_on_bad_parameters(tmp_path, model_binary, fault, words):
     pairs = model_cases.flat_parameters()
     if fault == "missing key":
         pairs = [pair for pair in pairs if pair[0] != "series_resistance_ohm"]
+    if fault == "missing segment":
+        pairs = [pair for pair in pairs if pair[0] != "segment_change_f[2][1][0][1]"]
+    if fault == "falling taps":
+        pairs = [(name, -1.0 if name == "segment_bias_v[1][2]" else value) for name, value in pairs]
     model_cases.write_parameter_file(path, pairs)
     if fault == "garbled line":
         with open(path, "a") as handle:
@@ -408,3 +458,275 @@ def test_model_stops_on_bad_parameters(tmp_path, model_binary, fault, words):
     assert result.returncode != 0
     assert "f_model_ghz" not in result.stdout
     assert re.search(words, result.stdout + result.stderr), result.stdout + result.stderr
+
+
+# KVCO and pushing
+
+def test_slopes_are_difference_quotients():
+    print("reading slopes between three points given out of order")
+    points = {0.7: 2.450e9, 0.3: 2.400e9, 0.5: 2.420e9}
+    found = model_fit.slopes(points)
+    assert [centre for centre, _ in found] == pytest.approx([0.4, 0.6])
+    assert [slope for _, slope in found] == pytest.approx([100e6, 150e6], rel=1e-9)
+
+
+@pytest.mark.parametrize("points, words", [({0.5: 2.4e9}, "at least two"), ({0.5: 2.4e9, 0.5 + 1e-9: 2.5e9}, "coincide")])
+def test_slopes_need_distinct_points(points, words):
+    print(f"reading slopes from {len(points)} point(s)")
+    with pytest.raises(model_fit.ModelError, match=words):
+        model_fit.slopes(points)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_slope_errors_pick_the_worst_by_magnitude(order):
+    print(f"comparing slopes with the errors {order}")
+    transistors = {"00": [(0.4, 100e6), (0.6, 150e6)], "11": [(0.4, 80e6), (0.6, 120e6)]}
+    model = {"00": [(0.4, 105e6), (0.6, 150e6)], "11": [(0.4, 80e6), (0.6, 108e6)]}
+    if order == "falling":
+        model = {"00": [(0.4, 100e6), (0.6, 138e6)], "11": [(0.4, 84e6), (0.6, 120e6)]}
+    errors, worst = model_fit.slope_errors(model, transistors)
+    assert worst == (("11", 0.6) if order == "rising" else ("00", 0.6))
+    assert errors[worst] == pytest.approx(-10.0 if order == "rising" else -8.0, rel=1e-9)
+    assert errors[("00", 0.4)] == pytest.approx(5.0 if order == "rising" else 0.0, abs=1e-9)
+
+
+def test_slope_errors_catch_a_factor_of_two_and_a_sign():
+    print("comparing a doubled and a negated slope")
+    errors, worst = model_fit.slope_errors({"00": [(0.9, 200e6)], "11": [(0.9, 120e6)]},
+                                           {"00": [(0.9, 100e6)], "11": [(0.9, -120e6)]})
+    assert errors[("00", 0.9)] == pytest.approx(100.0)
+    assert errors[("11", 0.9)] == pytest.approx(-200.0)
+    assert worst == ("11", 0.9)
+
+
+@pytest.mark.parametrize("model, words", [({"00": [(0.5, 1e6)]}, "different points"), ({}, "no model slopes")])
+def test_slope_errors_need_matching_points(model, words):
+    print("comparing slopes at different points")
+    with pytest.raises(model_fit.ModelError, match=words):
+        model_fit.slope_errors(model, {"00": [(0.4, 1e6)]})
+    with pytest.raises(model_fit.ModelError, match="zero"):
+        model_fit.slope_errors({"00": [(0.4, 1e6)]}, {"00": [(0.4, 0.0)]})
+
+
+def test_step_frequencies_read_each_step():
+    print("reading a sine that steps from 2.5 to 2.4 GHz at 100 ns")
+    time = np.arange(0.0, 200e-9, 10e-12)
+    phase = 2 * math.pi * np.where(time < 100e-9, 2.5e9 * time, 2.5e9 * 100e-9 + 2.4e9 * (time - 100e-9))
+    found = model_fit.step_frequencies(time, np.sin(phase), [100e-9, time[-1]], 16e-9)
+    assert found[0][0] == pytest.approx(2.5e9, rel=2e-5)
+    assert found[1][0] == pytest.approx(2.4e9, rel=2e-5)
+    assert abs(found[0][1]) < 2e-5 and abs(found[1][1]) < 2e-5
+
+
+@pytest.mark.parametrize("rate", [1e-3, -1e-3])
+def test_step_frequencies_measure_drift(rate):
+    print(f"reading a sine whose frequency moves by {rate * 100} % over 16 ns")
+    time = np.arange(0.0, 50e-9, 10e-12)
+    frequency = 2.5e9 * (1 + rate * (time - time[-1] + 16e-9) / 16e-9)
+    phase = 2 * math.pi * np.cumsum(frequency) * 10e-12
+    (_, drift), = model_fit.step_frequencies(time, np.sin(phase), [time[-1]], 16e-9)
+    assert drift == pytest.approx(rate / 2, rel=0.1)
+
+
+def test_step_frequencies_outside_trace_fail():
+    print("reading past the trace and over a dead one")
+    time = np.arange(0.0, 50e-9, 10e-12)
+    with pytest.raises(model_fit.ModelError, match="outside"):
+        model_fit.step_frequencies(time, np.sin(2 * math.pi * 2.5e9 * time), [60e-9], 16e-9)
+    with pytest.raises(model_fit.ModelError, match="rising crossings"):
+        model_fit.step_frequencies(time, np.zeros_like(time), [time[-1]], 16e-9)
+
+
+# schedules and decks
+
+@pytest.mark.parametrize("vdd, low, high", [(1.8, 0.3, 1.5), (1.62, 0.21, 1.41), (1.98, 0.39, 1.59)])
+def test_kvco_points_stay_in_range(vdd, low, high):
+    print(f"laying the KVCO points at {vdd} V")
+    points = model_bench.kvco_vtunes(vdd)
+    assert len(points) == 7 and points[3] == pytest.approx(vdd / 2)
+    assert points[0] == pytest.approx(low) and points[-1] == pytest.approx(high)
+    assert points[0] >= model_bench.VTUNE_MARGIN and points[-1] <= vdd - model_bench.VTUNE_MARGIN
+
+
+def test_schedule_of_a_pushing_band():
+    print("laying out band 00 at 1.62 V")
+    points = model_bench.schedule(1.62, "00")
+    assert points[0] == pytest.approx((0.81, 1.62, 0.0, model_bench.MID_STOP))
+    assert [point[0] for point in points[1:7]] == pytest.approx([0.61, 0.41, 0.21, 1.01, 1.21, 1.41])
+    assert [value for point in points[7:] for value in point[:2]] == pytest.approx([0.9, 1.62, 0.9, 1.8, 0.9, 1.98])
+
+    # each point starts where the last stopped, on whole nanoseconds, longer after a larger step
+    for previous, point in zip(points, points[1:]):
+        assert point[2] == pytest.approx(previous[3])
+        assert point[3] * 1e9 == pytest.approx(round(point[3] * 1e9), abs=1e-6)
+        assert point[3] - point[2] >= model_bench.SETTLE_BASE + model_bench.READ_TIME - 1e-12
+    small = points[2][3] - points[2][2]
+    large = points[4][3] - points[4][2]
+    assert large - small == pytest.approx(model_bench.SETTLE_PER_VTUNE * 0.6, abs=1e-9)
+
+
+def test_schedule_skips_points_it_holds():
+    print("laying out band 00 at 1.8 V, whose mid vtune is the pushing point")
+    points = model_bench.schedule(1.8, "00")
+    pairs = [(round(point[0], 6), round(point[1], 6)) for point in points]
+    assert len(pairs) == len(set(pairs)) == 9
+    assert pairs[-2:] == [(0.9, 1.62), (0.9, 1.98)]
+    assert len(model_bench.schedule(1.8, "01")) == 7
+
+
+def test_pwl_holds_each_point():
+    print("writing the vtune steps as a PWL vector")
+    points = [(0.9, 1.8, 0.0, 200e-9), (0.7, 1.8, 200e-9, 240e-9), (0.5, 1.62, 240e-9, 290e-9)]
+    text = model_bench.pwl(points, lambda point: point[0])
+    numbers = [float(word) for word in text.strip("[] ").split()]
+    assert numbers == pytest.approx([0.0, 0.9, 200e-9, 0.9, 201e-9, 0.7, 240e-9, 0.7, 241e-9, 0.5])
+
+
+def test_deck_steps_supply_only_for_pushing_bands():
+    print("writing band 11's and band 10's decks")
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "vdd": 1.8}
+    pushing = model_bench.transistor_deck(settings, "11", model_bench.schedule(1.8, "11"))
+    plain = model_bench.transistor_deck(settings, "10", model_bench.schedule(1.8, "10"))
+    assert "alter @vdd[pwl]" in pushing and "alter @vband0[pwl]" in pushing and "alter @vband1[pwl]" in pushing
+    assert "alter @vdd" not in plain and ".param bit0=0 bit1=1" in plain
+    assert "vstiff vtune vtune_src 0" in plain
+
+
+@pytest.mark.parametrize("vdd, supplies", [(1.8, [1.62, 1.8, 1.98]), (1.62, [1.62, 1.8, 1.98]),
+                                           (1.7, [1.62, 1.7, 1.8, 1.98])])
+def test_segment_supplies_hold_the_corner(vdd, supplies):
+    print(f"laying the segments' supplies at {vdd} V")
+    assert model_bench.segment_supplies(vdd) == pytest.approx(supplies)
+
+
+def test_segment_rows_keep_both_ends():
+    print("thinning the C-V points")
+    for vdd in (1.62, 1.8, 1.98):
+        grid = model_bench.vtune_grid(vdd)
+        rows = model_bench.segment_rows(grid)
+        assert rows[0] == grid[0] and rows[-1] == grid[-1]
+        assert all(0.15 < b - a < 0.25 for a, b in zip(rows, rows[1:]))
+
+
+# the report
+
+def report_inputs(vdd=1.8, kvco=150e6, pushing=-170e6, model_kvco=None, model_pushing=None):
+    """Return model and transistor results on straight lines, for the report."""
+    model_kvco = kvco if model_kvco is None else model_kvco
+    model_pushing = pushing if model_pushing is None else model_pushing
+    model, circuit = {}, {}
+    for n, code in enumerate(model_fit.BANDS):
+        base = 2.5e9 - 0.1e9 * n
+        points = {}
+        for vtune in model_bench.kvco_vtunes(vdd):
+            points[(vtune, vdd)] = base + kvco * (vtune - vdd / 2)
+            model[(code, vdd, vtune)] = {"f_model_ghz": (base + model_kvco * (vtune - vdd / 2)) / 1e9,
+                                         "swing_vppd": 2.4, "startup_ns": 50.0}
+        for supply in model_bench.segment_supplies(vdd):
+            at = base + kvco * (model_bench.PUSHING_VTUNE - vdd / 2)
+            points[(model_bench.PUSHING_VTUNE, supply)] = at + pushing * (supply - vdd)
+            model[(code, supply, model_bench.PUSHING_VTUNE)] = {
+                "f_model_ghz": (at + model_pushing * (supply - vdd)) / 1e9, "swing_vppd": 2.4, "startup_ns": 50.0}
+        circuit[code] = {"mid": {"frequency": base, "swing": 2.4, "startup": 50e-9}, "points": points}
+    return model, circuit
+
+
+def printed(capsys, name):
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+              if line.startswith(f"{name} =")]
+    assert len(values) == 1, name
+    return values[0]
+
+
+@pytest.mark.parametrize("model_kvco, expected", [(165e6, 10.0), (75e6, 50.0), (-150e6, 200.0)])
+def test_report_reads_kvco_error(capsys, model_kvco, expected):
+    print(f"reporting a model KVCO of {model_kvco / 1e6:.0f} MHz/V against 150")
+    model, circuit = report_inputs(model_kvco=model_kvco)
+    model_bench.report({"vdd": 1.8}, model, circuit)
+    output = capsys.readouterr().out
+    assert f"kvco_err_pct = {expected:.4f}" in output
+    assert "pushing_err_pct = 0.0000" in output
+    assert "kvco_transistor_00_0v40_mhz_v = 150.00" in output
+
+
+@pytest.mark.parametrize("model_pushing, expected", [(-340e6, 100.0), (170e6, 200.0), (-187e6, 10.0)])
+def test_report_reads_pushing_error(capsys, model_pushing, expected):
+    print(f"reporting a model pushing of {model_pushing / 1e6:.0f} MHz/V against -170")
+    model, circuit = report_inputs(vdd=1.62, model_pushing=model_pushing)
+    model_bench.report({"vdd": 1.62}, model, circuit)
+    assert printed(capsys, "pushing_err_pct") == pytest.approx(expected, rel=1e-4)
+
+
+def test_report_without_a_band_fails():
+    print("reporting with band 10's transistor run missing")
+    model, circuit = report_inputs()
+    del circuit["10"]
+    with pytest.raises(model_fit.ModelError, match="10"):
+        model_bench.report({"vdd": 1.8}, model, circuit)
+
+
+def test_tuning_shifts_keep_the_middle_bands_offset_out():
+    print("sharing out the residuals in place, with a whole unit's offset in band 01")
+    vtunes = [0.5, 0.9, 1.3]
+    residuals = {"00": [1.0, 2.0, 4.0], "11": [7.0, 5.0, 6.0],
+                 "01": [90.0, 89.0, 95.0], "10": [-3.0, -1.0, 2.0]}
+    rows = model_bench.tuning_shifts(vtunes, residuals)
+    assert rows[0] == pytest.approx([1.0, 2.0, 4.0])
+    assert rows[3] == pytest.approx([7.0, 5.0, 6.0])
+
+    # the middle bands keep their shape on 00's and 11's offsets at mid vtune
+    assert rows[1] == pytest.approx([1.0 + 3.0, 3.0, 3.0 + 6.0])
+    assert rows[2] == pytest.approx([4.0 - 2.0, 4.0, 4.0 + 3.0])
+
+
+def test_lane_runs_queued_jobs_once_and_waits_for_results():
+    print("sharing six jobs between a helper and the caller")
+    import concurrent.futures
+    calls = []
+    lane = model_bench.Lane([(n, (lambda n=n: calls.append(n) or n * n)) for n in range(4)])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        helper = pool.submit(lane.drain)
+        lane.add_first([("a", lambda: calls.append("a") or "A"), ("b", lambda: calls.append("b") or "B")])
+        assert lane.wait_for(["b", "a"]) == ["B", "A"]
+        lane.drain()
+        helper.result()
+    assert sorted(map(str, calls)) == ["0", "1", "2", "3", "a", "b"]
+    assert [lane.results[n] for n in range(4)] == [0, 1, 4, 9]
+
+
+def test_lane_reports_a_failed_job():
+    print("failing one queued job")
+
+    def broken():
+        raise model_fit.ModelError("deck failed")
+
+    lane = model_bench.Lane([("bad", broken), ("good", lambda: 1)])
+    with pytest.raises(model_fit.ModelError, match="deck failed"):
+        lane.drain()
+    assert lane.jobs == []
+    with pytest.raises(model_fit.ModelError, match="beside this one failed"):
+        lane.wait_for(["good"])
+
+
+@pytest.mark.parametrize("order", [3, 5])
+def test_harmonic_drive_sets_the_tanks_voltage(order):
+    print(f"driving harmonic {order} from a 1 mA source current in the sine's phase")
+    frequency, capacitance, inductance, resistance = 2.5e9, 1e-12, 4e-9, 6.0
+    core = [{"sources": {k: (1e-3 if k == order else 0.0) * amplitude + 0j for k in model_bench.HARMONICS}}
+            for amplitude in model_bench.AMPLITUDES]
+    drive = model_bench.harmonic_drive(core, frequency, 1.0, capacitance, inductance, resistance)
+
+    # the tank at the harmonic is nearly its capacitance less the inductor's part
+    omega = 2 * math.pi * frequency * order
+    tank = 1j * omega * capacitance + 1 / (resistance + 1j * omega * inductance)
+    peak, phase = drive[order]
+    assert peak == pytest.approx(1e-3 / abs(tank), rel=1e-9)
+    assert 1e-3 / (omega * capacitance) < peak < 1e-3 / (omega * capacitance * (1 - 1 / order ** 2)) * 1.01
+
+    # a current in phase with sin(wt) sets -j/(w C) across the tank, turned by (-j)^k
+    time = np.linspace(0.0, 1 / frequency, 2001)
+    wave = peak * np.sin(order * 2 * math.pi * frequency * time + math.radians(phase))
+    expected = (-1e-3 / tank * (-1j) ** order * np.exp(1j * omega * time)).real
+    assert wave == pytest.approx(expected, abs=1e-9)
+    other = 8 - order
+    assert drive[other][0] == 0.0

@@ -19,6 +19,10 @@ BIAS_DELAY_NS = 30.0
 TAIL_CURRENT_A = 3e-3
 TAIL_KNEE_V = 0.8
 SUPPLY_V = 1.8
+TAP_FRACTIONS = (0.53, 0.76, 0.99)
+SEGMENT_SUPPLIES = (1.62, 1.8, 1.98)
+SEGMENT_AMPLITUDES = (0.5, 2.5)
+TUNING_VTUNES = (0.2, 1.6)
 
 
 def sine_drive(frequency, amplitude, conductance, capacitance, step=2e-12, periods=30):
@@ -45,12 +49,16 @@ def write_wrdata(path, columns):
     np.savetxt(path, np.column_stack(data), fmt=" %.10e", delimiter=" ", header=header, comments="")
 
 
-def flat_parameters(harmonic3_slope=0.0, varactor_slope=0.0, cap_shift=0.0, capacitance=CAPACITANCE):
+def flat_parameters(harmonic3_slope=0.0, varactor_slope=0.0, cap_shift=0.0, capacitance=CAPACITANCE,
+                    segment_slopes=(0.0, 0.0, 0.0), tuning_shifts=(0.0, 0.0, 0.0, 0.0), supply_shifts=((0.0,) * 3, (0.0,) * 3)):
     """Return (name, value) pairs of a tank whose capacitance does not move with the swing.
 
     The core's conductance is -SMALL_SIGNAL_S + SLOPE_S_V * a, its third-harmonic current
     harmonic3_slope * a, the varactor falls by varactor_slope F per V of vtune, and the
-    core's capacitance shifts by +cap_shift at the lowest frequency and -cap_shift at the highest."""
+    core's capacitance shifts by +cap_shift at the lowest frequency and -cap_shift at the highest.
+    Segment k grows by segment_slopes[k] F per V of its own tap above the tap at SUPPLY_V;
+    the core in place shifts by tuning_shifts[n] with n units on, at every vtune, and by
+    supply_shifts[0] with no unit and supply_shifts[1] with three at SEGMENT_SUPPLIES."""
     pairs = [("supply_v", SUPPLY_V), ("temperature_c", 27.0), ("inductance_h", INDUCTANCE),
              ("series_resistance_ohm", RESISTANCE), ("fixed_cap_f", 0.5 * capacitance),
              ("tail_current_a", TAIL_CURRENT_A), ("tail_knee_v", TAIL_KNEE_V),
@@ -77,6 +85,35 @@ def flat_parameters(harmonic3_slope=0.0, varactor_slope=0.0, cap_shift=0.0, capa
         pairs.append((f"vtune_v[{i}]", vtune))
         for k in range(len(AMPLITUDES)):
             pairs.append((f"varactor_cap_f[{i}][{k}]", 0.1 * capacitance - varactor_slope * (vtune - middle)))
+
+    # segments against their own taps
+    pairs += [("segment_supply_points", len(SEGMENT_SUPPLIES)), ("segment_vtune_points", len(VTUNES)),
+              ("segment_amplitude_points", len(SEGMENT_AMPLITUDES))]
+    pairs += [(f"segment_vtune_v[{i}]", vtune) for i, vtune in enumerate(VTUNES)]
+    pairs += [(f"segment_amplitude_v[{m}]", amplitude) for m, amplitude in enumerate(SEGMENT_AMPLITUDES)]
+    for k, fraction in enumerate(TAP_FRACTIONS):
+        pairs.append((f"tap_fraction[{k}]", fraction))
+        for j, supply in enumerate(SEGMENT_SUPPLIES):
+            bias = fraction * supply
+            pairs.append((f"segment_bias_v[{k}][{j}]", bias))
+            for i in range(len(VTUNES)):
+                for m in range(len(SEGMENT_AMPLITUDES)):
+                    pairs.append((f"segment_change_f[{k}][{j}][{i}][{m}]",
+                                  segment_slopes[k] * (bias - fraction * SUPPLY_V)))
+
+    # core in place along the tuning range and at other supplies
+    pairs.append(("tuning_points", len(TUNING_VTUNES)))
+    for i, vtune in enumerate(TUNING_VTUNES):
+        pairs.append((f"tuning_vtune_v[{i}]", vtune))
+        for c in range(4):
+            pairs += [(f"tuning_cap_shift_f[{c}][{i}]", tuning_shifts[c]),
+                      (f"tuning_conductance_shift_s[{c}][{i}]", 0.0)]
+    pairs.append(("supply_points", len(SEGMENT_SUPPLIES)))
+    for j, supply in enumerate(SEGMENT_SUPPLIES):
+        pairs.append((f"supply_grid_v[{j}]", supply))
+        for c in range(2):
+            pairs += [(f"supply_cap_shift_f[{c}][{j}]", supply_shifts[c][j]),
+                      (f"supply_conductance_shift_s[{c}][{j}]", 0.0)]
     return pairs
 
 
