@@ -6,6 +6,7 @@ TYPICAL  := tt_027C_1v80
 BENCHES  := tuning startup gm_margin phase_noise power model varactor_cv var_bias_levels band_unit_cq out_buf_drive
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+JOBS     ?= 4
 
 .PHONY: all test pytest signoff pending layout crossings modes record record-files plots model-params clean
 
@@ -110,7 +111,8 @@ doc/startup.png: runs/startup_200.csv scripts/plots.py
 MODEL_CORNERS := tt_027C_1v80,ss_n40C_1v62,ss_085C_1v62,ff_n40C_1v98,ff_085C_1v98
 model-params: layout
 	rm -rf build/model-params
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 --out build/model-params
+	@# A missed row still leaves each corner's parameter file, which the loop below requires.
+	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model-params
 	mkdir -p model/params
 	@for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
 	    source=build/model-params/spec/model/$$corner/model_params.txt; \
