@@ -228,3 +228,22 @@ costs more capacitance than band 00's top can spare (attempt 3). The plain block
 that the specification names (nfet_01v8 inversion-mode varactors on a resistor
 bias) therefore cannot reach 20 MHz/V at the top of vtune at slow and cold, and the
 row stands as out of reach with its best figure.
+
+Tail legs narrowed the tuning range at slow corners
+---------------------------------------------------
+The ten-leg tail (57.3 um of res_high_po, at most 0.081 mA/um) adds about 217 fF
+of body capacitance at the tail node. That lowers the tail's impedance at twice the
+carrier, the tank's common-mode ripple grows, and at 1.62 V the varactor's
+large-signal range narrows: band tops fell 7 to 18 MHz, most in codes 01 and 10,
+and the overlap fell from 24.8% to 11.6% at ss_n40C_1v62 and 14.4% at ss_085C_1v62,
+below the 20% limit (tuning runs on the extracted core). The schematic alone, with
+no wiring, showed 29.0% falling to 25.4%.
+
+The band unit's capacitors went from 9.3 to 8.5 um, a 16% smaller band step
+against the same varactor range, and c_fixed's halves from 11.0 to 11.25 um, to
+move the bands back down. Overlap is now 26.1% at ss_n40C_1v62 and 28.9% at
+ss_085C_1v62. The smaller step also narrows the coverage: the top of band 00 is
+2.5089 GHz at ff_085C_1v98 and the bottom of band 11 2.3673 GHz at the crossing of
+slow devices with low res and cap at 1.62 V and -40 C, 0.4% and 0.5% clear of the
+ends, where the core with the two-leg tail had 1.5% and 1.4% (tuning runs on the extracted
+core, all five corners and two crossings).
