@@ -247,3 +247,17 @@ ss_085C_1v62. The smaller step also narrows the coverage: the top of band 00 is
 slow devices with low res and cap at 1.62 V and -40 C, 0.4% and 0.5% clear of the
 ends, where the core with the two-leg tail had 1.5% and 1.4% (tuning runs on the extracted
 core, all five corners and two crossings).
+
+Model's KVCO off at slow and cold
+---------------------------------
+With the core's in-place shifts read in one pass, the model's largest KVCO error
+was 25.5% at ss_n40C_1v62 and 19.8% at ss_085C_1v62 (model runs on the extracted
+core with the ten-leg tail and the 9.3 um band units). The shifts move the model's
+swing by up to a sixth, and the blocks' capacitance against swing, read at code 00
+and mid vtune, changes several times faster there than the core's does in place,
+so a single pass drives the core at a swing the model then leaves. The bench now
+calibrates in three passes, each driving the core where the pass before left the
+model and adding what is still missing. The largest KVCO error is 9.31% at
+ss_n40C_1v62 and the largest pushing error 12.75% at ss_085C_1v62 (model runs,
+extracted core). The model bench takes about 6.5 minutes a corner on two threads,
+where one pass took about 4.

@@ -59,6 +59,11 @@ SEGMENT_AMPLITUDES = (0.6, 1.1, 1.6, 2.2)
 RESIDUAL_RUN = 34e-9
 HARMONICS = (3, 5)
 
+# The in-place shifts move the model's swing by up to a sixth, and the blocks' capacitance
+# against swing, read at code 00 and mid vtune, rises several times faster there than the
+# core's in place. Each further pass reads the core where the one before left the model.
+CALIBRATION_PASSES = 3
+
 # KVCO points either side of mid vtune, and the supply pushing at vtune held at 0.9 V
 KVCO_STEP = 0.2
 KVCO_SIDE = 3
@@ -916,17 +921,28 @@ def transistor_band(settings, folder, code):
 
 
 class Lane:
-    """Hand out queued runs to whichever thread asks, and keep their results."""
+    """Hand out queued runs to whichever thread asks, and keep their results.
+
+    A helper that drains the lane waits for more runs until the lane is closed, since
+    the calibration's passes queue their drives only as each pass begins."""
 
     def __init__(self, jobs):
         self.jobs = list(jobs)
         self.results = {}
         self.failure = None
+        self.closed = False
         self.condition = threading.Condition()
 
     def add_first(self, jobs):
         with self.condition:
             self.jobs[:0] = jobs
+            self.condition.notify_all()
+
+    def close(self):
+        """Let drain return once the queue is empty."""
+        with self.condition:
+            self.closed = True
+            self.condition.notify_all()
 
     def run(self, job):
         key, work = job
@@ -943,9 +959,11 @@ class Lane:
             self.condition.notify_all()
 
     def drain(self):
-        """Run queued jobs until none is left."""
+        """Run queued jobs until the lane is closed and none is left, or a job fails."""
         while True:
             with self.condition:
+                while not self.jobs and not self.closed and self.failure is None:
+                    self.condition.wait()
                 if not self.jobs:
                     return
                 job = self.jobs.pop(0)
@@ -1020,51 +1038,65 @@ def calibrate(settings, folder, binary, blocks, parts, inductance, resistance, l
 
     The core is driven along each band's tuning range at the model's own frequency and
     swing, and at codes 00 and 11 and mid vtune at the other supplies; the model takes
-    what the drive adds to its own capacitance and conductance there."""
+    what the drive adds to its own capacitance and conductance there. Each pass drives
+    the core where the previous pass left the model and adds what is still missing."""
     vdd = settings["vdd"]
     vtunes = kvco_vtunes(vdd)
     supplies = parts["segments"][2]
+    for number in range(1, CALIBRATION_PASSES + 1):
+        progress(f"calibration pass {number} of {CALIBRATION_PASSES}")
 
-    # along the tuning range
-    path = model_parameters(settings, folder, blocks, parts, "model_params_blocks")
-    points = [(code, vdd, vtune) for code in BANDS for vtune in vtunes]
-    model = run_model(folder, binary, path, points, "blocks")
-    drive_points = [drive_point(model[point], point, blocks) for point in points]
+        # along the tuning range
+        path = model_parameters(settings, folder, blocks, parts, f"model_params_pass{number}")
+        points = [(code, vdd, vtune) for code in BANDS for vtune in vtunes]
+        model = run_model(folder, binary, path, points, f"pass{number}_tuning")
+        drive_points = [drive_point(model[point], point, blocks) for point in points]
 
-    # two halves, so that either thread may take one
-    half = len(drive_points) // 2
-    names = ["core_tuning_low", "core_tuning_high"]
-    lane.add_first([(name, functools.partial(residual_drives, settings, folder, name, part, inductance, resistance))
-                    for name, part in zip(names, (drive_points[:half], drive_points[half:]))])
-    low, high = lane.wait_for(names)
-    cap = {code: [0.0] * len(vtunes) for code in BANDS}
-    conductance = {code: [0.0] * len(vtunes) for code in BANDS}
-    for (code, _, vtune), drive in zip(points, low + high):
-        i = vtunes.index(vtune)
-        cap[code][i] = drive["capacitance"] - model[(code, vdd, vtune)]["capacitance_f"]
-        conductance[code][i] = drive["net_conductance"]
-    parts["tuning"] = (vtunes, tuning_shifts(vtunes, cap), tuning_shifts(vtunes, conductance))
-    for code in BANDS:
-        progress(f"core in place along band {code}: " + ", ".join(
-            f"{vtune:.2f} V {cap[code][i] * 1e15:+.2f} fF" for i, vtune in enumerate(vtunes)))
+        # two halves, so that either thread may take one
+        half = len(drive_points) // 2
+        names = [f"core_tuning_low_pass{number}", f"core_tuning_high_pass{number}"]
+        lane.add_first([(name, functools.partial(residual_drives, settings, folder, name, part, inductance, resistance))
+                        for name, part in zip(names, (drive_points[:half], drive_points[half:]))])
+        low, high = lane.wait_for(names)
+        cap = {code: [0.0] * len(vtunes) for code in BANDS}
+        conductance = {code: [0.0] * len(vtunes) for code in BANDS}
+        for (code, _, vtune), drive in zip(points, low + high):
+            i = vtunes.index(vtune)
+            cap[code][i] = drive["capacitance"] - model[(code, vdd, vtune)]["capacitance_f"]
+            conductance[code][i] = drive["net_conductance"]
+        _, cap_rows, conductance_rows = parts["tuning"]
+        parts["tuning"] = (vtunes, accumulate(cap_rows, tuning_shifts(vtunes, cap)),
+                           accumulate(conductance_rows, tuning_shifts(vtunes, conductance)))
+        for code in BANDS:
+            progress(f"core in place along band {code}, pass {number}: " + ", ".join(
+                f"{vtune:.2f} V {cap[code][i] * 1e15:+.2f} fF {conductance[code][i] * 1e3:+.4f} mS"
+                for i, vtune in enumerate(vtunes)))
 
-    # at the other supplies
-    path = model_parameters(settings, folder, blocks, parts, "model_params_tuning")
-    others = [supply for supply in supplies if abs(supply - vdd) > 1e-3]
-    points = [(code, supply, vdd / 2) for code in ("00", "11") for supply in others]
-    model = run_model(folder, binary, path, points, "tuning")
-    drives = residual_drives(settings, folder, "core_supply", [drive_point(model[point], point, blocks) for point in points],
-                             inductance, resistance)
-    supply_cap = [[0.0] * len(supplies) for _ in range(2)]
-    supply_conductance = [[0.0] * len(supplies) for _ in range(2)]
-    for (code, supply, vtune), drive in zip(points, drives):
-        c, j = (0 if code == "00" else 1), supplies.index(supply)
-        supply_cap[c][j] = drive["capacitance"] - model[(code, supply, vtune)]["capacitance_f"]
-        supply_conductance[c][j] = drive["net_conductance"]
-    parts["supply"] = (supply_cap, supply_conductance)
-    progress("core in place at the other supplies: " + ", ".join(
-        f"code {code} {supply:.2f} V {supply_cap[c][j] * 1e15:+.2f} fF, {supply_conductance[c][j] * 1e3:+.4f} mS"
-        for c, code in enumerate(("00", "11")) for j, supply in enumerate(supplies)))
+        # at the other supplies
+        path = model_parameters(settings, folder, blocks, parts, f"model_params_pass{number}_supply")
+        others = [supply for supply in supplies if abs(supply - vdd) > 1e-3]
+        points = [(code, supply, vdd / 2) for code in ("00", "11") for supply in others]
+        model = run_model(folder, binary, path, points, f"pass{number}_supply")
+        drives = residual_drives(settings, folder, f"core_supply_pass{number}",
+                                 [drive_point(model[point], point, blocks) for point in points], inductance, resistance)
+        supply_cap = [[0.0] * len(supplies) for _ in range(2)]
+        supply_conductance = [[0.0] * len(supplies) for _ in range(2)]
+        for (code, supply, vtune), drive in zip(points, drives):
+            c, j = (0 if code == "00" else 1), supplies.index(supply)
+            supply_cap[c][j] = drive["capacitance"] - model[(code, supply, vtune)]["capacitance_f"]
+            supply_conductance[c][j] = drive["net_conductance"]
+        cap_rows, conductance_rows = parts["supply"]
+        parts["supply"] = (accumulate(cap_rows, supply_cap), accumulate(conductance_rows, supply_conductance))
+        progress(f"core in place at the other supplies, pass {number}: " + ", ".join(
+            f"code {code} {supply:.2f} V {supply_cap[c][j] * 1e15:+.2f} fF, {supply_conductance[c][j] * 1e3:+.4f} mS"
+            for c, code in enumerate(("00", "11")) for j, supply in enumerate(supplies)))
+
+
+def accumulate(rows, additions):
+    """Return rows with each row of additions added point by point."""
+    if len(rows) != len(additions) or any(len(row) != len(added) for row, added in zip(rows, additions)):
+        raise ModelError("a pass's shifts and the earlier passes' differ in shape")
+    return [[value + addition for value, addition in zip(row, added)] for row, added in zip(rows, additions)]
 
 
 def compare(settings, folder, began):
@@ -1079,11 +1111,13 @@ def compare(settings, folder, began):
         helper = pool.submit(lane.drain)
         try:
             parameter_path = build(settings, folder, lane)
-            model = final_model_runs(settings, folder, parameter_path)
         except BaseException:
             with lane.condition:
                 lane.jobs.clear()
+            lane.close()
             raise
+        lane.close()
+        model = final_model_runs(settings, folder, parameter_path)
         lane.drain()
         helper.result()
     circuit = {code: lane.results[code] for code in BANDS}
@@ -1113,8 +1147,8 @@ def build(settings, folder, lane):
     # drive the core in place, then write and print the parameters
     blocks = (inductance, resistance, fixed, core, unit, sweep, cv, grid, delay)
     supplies = parts["segments"][2]
-    ends = kvco_vtunes(settings["vdd"])
-    parts["tuning"] = ([ends[0], ends[-1]], [[0.0, 0.0]] * len(BANDS), [[0.0, 0.0]] * len(BANDS))
+    vtunes = kvco_vtunes(settings["vdd"])
+    parts["tuning"] = (vtunes, [[0.0] * len(vtunes)] * len(BANDS), [[0.0] * len(vtunes)] * len(BANDS))
     parts["supply"] = ([[0.0] * len(supplies)] * 2, [[0.0] * len(supplies)] * 2)
     binary = compile_model(folder)
     calibrate(settings, folder, binary, blocks, parts, inductance, resistance, lane)

@@ -679,6 +679,22 @@ def test_tuning_shifts_keep_the_middle_bands_offset_out():
     assert rows[2] == pytest.approx([4.0 - 2.0, 4.0, 4.0 + 3.0])
 
 
+def test_passes_add_their_shifts_point_by_point():
+    print("adding a second pass's shifts to the first's")
+    first = [[1.0, 2.0, 3.0], [-4.0, 0.5, 6.0]]
+    second = [[0.25, -2.0, 1.0], [4.0, 0.0, -7.0]]
+    expected = np.array([[1.25, 0.0, 4.0], [0.0, 0.5, -1.0]])
+    assert np.asarray(model_bench.accumulate(first, second)) == pytest.approx(expected)
+    assert np.asarray(model_bench.accumulate(second, first)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("additions", [[[1.0, 2.0], [3.0, 4.0, 5.0]], [[1.0, 2.0, 3.0]]])
+def test_passes_of_another_shape_fail(additions):
+    print(f"adding shifts shaped {[len(row) for row in additions]} to two rows of three")
+    with pytest.raises(model_fit.ModelError, match="shape"):
+        model_bench.accumulate([[0.0] * 3, [0.0] * 3], additions)
+
+
 def test_lane_runs_queued_jobs_once_and_waits_for_results():
     print("sharing six jobs between a helper and the caller")
     import concurrent.futures
@@ -688,10 +704,43 @@ def test_lane_runs_queued_jobs_once_and_waits_for_results():
         helper = pool.submit(lane.drain)
         lane.add_first([("a", lambda: calls.append("a") or "A"), ("b", lambda: calls.append("b") or "B")])
         assert lane.wait_for(["b", "a"]) == ["B", "A"]
+        lane.close()
         lane.drain()
         helper.result()
     assert sorted(map(str, calls)) == ["0", "1", "2", "3", "a", "b"]
     assert [lane.results[n] for n in range(4)] == [0, 1, 4, 9]
+
+
+def test_lane_helper_waits_for_later_jobs_until_closed():
+    print("queuing jobs one at a time while the helper waits on an empty lane")
+    import concurrent.futures
+    import threading
+    lane = model_bench.Lane([])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        helper = pool.submit(lane.drain)
+        for key in ("first", "later"):
+            started = threading.Event()
+            lane.add_first([(key, lambda started=started: started.set() or threading.get_ident())])
+            assert started.wait(5)
+            assert lane.wait_for([key])[0] != threading.get_ident()
+            assert not helper.done()
+        lane.close()
+        helper.result(timeout=5)
+
+
+def test_lane_failure_wakes_a_waiting_helper():
+    print("failing a job while the helper waits for more")
+    import concurrent.futures
+
+    def broken():
+        raise model_fit.ModelError("deck failed")
+
+    lane = model_bench.Lane([])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        helper = pool.submit(lane.drain)
+        with pytest.raises(model_fit.ModelError, match="deck failed"):
+            lane.run(("bad", broken))
+        assert helper.result(timeout=5) is None
 
 
 def test_lane_reports_a_failed_job():
