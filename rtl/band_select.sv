@@ -6,7 +6,9 @@
 module band_select #(
     parameter int WINDOW = 512,
     parameter int SETTLE = 8,
-    parameter int SPLIT_NUMERATOR = 9,
+    parameter int SPLIT_11_10 = 17,
+    parameter int SPLIT_10_01 = 14,
+    parameter int SPLIT_01_00 = 11,
     parameter int SPLIT_DENOMINATOR = 32
 ) (
     input  logic        clk_ref,
@@ -97,16 +99,18 @@ module band_select #(
     wire keep_bit = measured >= target;
 
     // Split two neighbouring bands' counts at a fixed fraction of their distance, from
-    // the lower band's up, where lower < target <= upper. At the held midpoint the model
-    // puts the centre of the two bands' overlap 0.22 (ss_n40C_1v62) to 0.43 (ff_085C_1v98)
-    // of the way up, a spread that follows temperature, which counts at one vtune cannot
-    // show. 9/32 leaves about equal least margins at the two ends of that spread with
-    // vtune held 50 mV either side of its midpoint.
-    function automatic logic below_split(input logic [15:0] lower, input logic [15:0] upper);
+    // the lower band's up, where lower < target <= upper; each pair has its own fraction.
+    // At the held midpoint the model puts the centre of the two bands' overlap 0.49 to
+    // 0.62 of the way up for bands 11 and 10, 0.45 to 0.57 for 10 and 01, and 0.35 to
+    // 0.52 for 01 and 00 over the five corners, a spread that follows temperature, which
+    // counts at one vtune cannot show. 17, 14 and 11 of 32 leave the largest least margin
+    // of each pair with vtune held 50 mV either side of its midpoint.
+    function automatic logic below_split(input logic [15:0] lower, input logic [15:0] upper,
+                                         input logic [7:0] numerator);
         logic [23:0] above_lower;
         logic [23:0] spacing;
         above_lower = 24'(target - lower) * 24'(SPLIT_DENOMINATOR);
-        spacing = 24'(upper - lower) * 24'(SPLIT_NUMERATOR);
+        spacing = 24'(upper - lower) * 24'(numerator);
         below_split = above_lower < spacing;
     endfunction
 
@@ -178,9 +182,9 @@ module band_select #(
                             if (keep_bit && chosen[1]) begin
                                 band <= 2'b11;
                             end else if (keep_bit) begin
-                                band <= below_split(middle_count, measured) ? 2'b10 : 2'b01;
+                                band <= below_split(middle_count, measured, 8'(SPLIT_10_01)) ? 2'b10 : 2'b01;
                             end else if (chosen[1]) begin
-                                band <= below_split(measured, middle_count) ? 2'b11 : 2'b10;
+                                band <= below_split(measured, middle_count, 8'(SPLIT_11_10)) ? 2'b11 : 2'b10;
                             end else begin
                                 lower_count <= measured;
                                 band        <= 2'b00;
@@ -192,7 +196,7 @@ module band_select #(
 
                         // band 00, with band 01 below the target
                         MEASURE_TOP: begin
-                            if (keep_bit && below_split(lower_count, measured))
+                            if (keep_bit && below_split(lower_count, measured, 8'(SPLIT_01_00)))
                                 band <= 2'b01;
                             done  <= 1'b1;
                             state <= FINISHED;
