@@ -261,3 +261,14 @@ model and adding what is still missing. The largest KVCO error is 9.31% at
 ss_n40C_1v62 and the largest pushing error 12.75% at ss_085C_1v62 (model runs,
 extracted core). The model bench takes about 6.5 minutes a corner on two threads,
 where one pass took about 4.
+
+Band selection's single split missed on the narrower bands
+----------------------------------------------------------
+With one split for every band pair at 9/32 of the way from the lower band's held
+count to the upper's, the model of the core with 8.5 um band units chose a band that
+could not reach the target 30 times in the band_select sweep, and the least margin
+was -6.55 counts. At the held midpoint the overlap's centre lies 0.49 to 0.62 of the
+way up for bands 11 and 10 but 0.35 to 0.52 for bands 01 and 00, so no one fraction
+serves all three pairs once the overlaps narrow to 26 MHz. Each pair now has its own
+split, 17, 14 and 11 of 32: no failure, and a least margin of 5.04 counts over the
+three held vtunes at the five corners' parameters (band_select runs).
