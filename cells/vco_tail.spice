@@ -2,8 +2,8 @@
 
 .subckt vco_tail tail en vdd vss
 * tail resistor, ten 3.2 kohm legs, about 320 ohm for 2.9 mA at typical
-* The legs' 57.3 um of width carry 4.6 mA average and 4.7 mA RMS while oscillating at
-* ff_n40C_1v98, 0.080 and 0.081 mA/um, under the kit's preferred 0.1 mA/um
+* The legs' 57.3 um of width carry 4.56 mA average and 4.71 mA RMS while oscillating at
+* ff_n40C_1v98, 0.080 and 0.082 mA/um, under the kit's preferred 0.1 mA/um
 * (startup, ff_n40C_1v98, samples 0, extracted core).
 xr1 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32
 xr2 tail sw vss sky130_fd_pr__res_high_po w=5.73 l=56.32

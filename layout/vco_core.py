@@ -51,7 +51,7 @@ PIN_HEIGHT, STRAP_WIDTH = 4.0, 4.0
 # per um of width 1.4 mA on metal 1 and 2, 3.4 mA on metal 3 and 4, 5.1 mA on metal 5;
 # per cut 0.18 mA a mcon, 0.14 mA a via1, 0.24 mA a via2 or via3, 1.2 mA a via4.
 # Currents are at ff_n40C_1v98 while oscillating (startup, samples 0, extracted core):
-# the tail 4.6 mA average and 4.7 mA RMS, sized here for 6 mA, and the bias string
+# the tail 4.56 mA average and 4.71 mA RMS, sized here for 6 mA, and the bias string
 # 0.26 mA. Sheet and cut resistance are the kit's Magic tech file's; the two paths that
 # carry these currents are kept in cells/supply_rails.spice.
 # - Tail to the vss pin, 6 mA. The switch's nine source strips, metal 1 and 2 of
