@@ -8,7 +8,7 @@ PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS     ?= 4
 
-.PHONY: all test pytest signoff pending layout crossings modes record record-files plots model-params clean
+.PHONY: all test pytest signoff pending layout crossings modes hold record record-files plots model-params clean
 
 # every bench at typical, then the table of results
 all: layout
@@ -70,6 +70,17 @@ modes: layout
 	  echo "Written by \`make modes\` from the run below, failures too. vdd, the divider's supply and en ramp from 0 to the corner's supply in 1 us, band 11, vtune 0.2 V."; echo; \
 	  echo '```'; echo "signoff sim runs/records.toml supply_ramp --corner $(MODE_CORNERS) --samples 0"; echo '```'; echo; \
 	  echo '```'; cat build/modes.log; echo '```'; } > runs/modes.md
+
+# band selection with vtune held 80 to 110 mV off its midpoint, around the model, outside CI
+HOLD_OFFSETS := -110,-100,-90,-80,80,90,100,110
+hold:
+	mkdir -p build
+	$(PYTHON) scripts/band_select_bench.py --offsets=$(HOLD_OFFSETS) --jobs 2 --out build/hold \
+	    > build/hold.log 2>&1; echo "exit status $$?" >> build/hold.log
+	{ echo "# Band selection's hold tolerance"; echo; \
+	  echo "Written by \`make hold\` from the run below: the band_select bench around the model with each corner's parameters, vtune held at each offset from its midpoint. Its summary lines are kept, failures too; every target's line is in its log."; echo; \
+	  echo '```'; echo "$(PYTHON) scripts/band_select_bench.py --offsets=$(HOLD_OFFSETS) --jobs 2 --out build/hold"; echo '```'; echo; \
+	  echo '```'; grep -E '^(vtune|least|longest|checks|failures|margin_counts|exit)' build/hold.log; echo '```'; } > runs/band_hold.md
 
 # 200 mismatch samples of start-up at 1.62 V and the tuning curves at every corner, outside CI
 RECORD_SAMPLES := 200
