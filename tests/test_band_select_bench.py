@@ -67,12 +67,16 @@ def expected_checks():
                for target in kept)
 
 
-def expected_margin(offset_mv, vdd=1.8, split=9 / 32):
-    """Return the least margin in MHz that the split leaves to the linear bands' edges."""
+# the logic's split of each band pair, from the lower band's held count up
+SPLITS = {("11", "10"): 17 / 32, ("10", "01"): 14 / 32, ("01", "00"): 11 / 32}
+
+
+def expected_margin(offset_mv, vdd=1.8):
+    """Return the least margin in MHz that the splits leave to the linear bands' edges."""
     position = 0.5 + offset_mv * 1e-3 / (vdd - 0.4)
     held = {code: 1000 * (low + (high - low) * position) for code, (low, high) in BANDS.items()}
     least = None
-    for lower, upper in (("11", "10"), ("10", "01"), ("01", "00")):
+    for (lower, upper), split in SPLITS.items():
         switch = held[lower] + split * (held[upper] - held[lower])
         margin = min(switch - 1000 * BANDS[upper][0], 1000 * BANDS[lower][1] - switch)
         least = margin if least is None else min(least, margin)
@@ -227,10 +231,10 @@ def test_known_bands(tmp_path):
                        "search_cycles": "1563"}
     assert "band 00: 2.4710..2.6400 GHz" in result.stdout
 
-    # One count is 1 MHz. The split's margin is least with vtune held low, and the grid and
-    # the counts each move it by up to one count.
+    # One count is 1 MHz. The splits' margin is least with vtune held away from its
+    # midpoint, and the grid and the counts each move it by up to one count.
     expected = min(expected_margin(offset) for offset in (-50, 0, 50))
-    assert expected == pytest.approx(expected_margin(-50))
+    assert expected < expected_margin(0) - 3
     assert expected - 1.5 < margin < expected + 1.5
 
     # one switch between each pair of neighbouring bands at the midpoint, inside their overlap
