@@ -192,8 +192,10 @@ Varactor gate stress above 1.95 V (open)
 ----------------------------------------
 Segment 3's gate sits near vdd for the top-end slope, so at vtune = 0.2 V with the
 swing on top it reaches 2.03 V at typical and 2.38 V at ff_n40C_1v98 on the
-extracted core (startup runs). At ff_n40C_1v98 the buffer's current sinks also see
-1.955 V from drain to source. Three attempts, each run and reverted:
+extracted core (startup runs); with the ten-leg tail and the 8.5 um band units it
+is 2.033 V and 2.398 V. At ff_n40C_1v98 the buffer's current sinks also see
+1.955 V from drain to source, 1.959 V now. Three attempts, each run and reverted
+(records in runs/end_slope/):
 
 1. vb3 at 0.72 of vdd, vb1 0.40 and vb2 0.56: varactor stress 1.92 V at
    ff_n40C_1v98, but at ss_n40C_1v62 the overlap fell to 5% and the least slope
@@ -211,10 +213,12 @@ which needs amplitude control. The stress stays on the pending list.
 
 Flat top of vtune at slow and cold (out of reach)
 -------------------------------------------------
-Band 11's least slope at the top of vtune is 3.97 MHz/V at ss_n40C_1v62, 18.2 MHz/V
-at ss_085C_1v62 and 18.9 MHz/V at typical on the extracted core (tuning runs),
-against the 20 MHz/V the end_slope row keeps clear of noise. It has the same cause
-as the stress entry above and the same three attempts.
+The least slope at the top of vtune was 3.97 MHz/V (band 11) at ss_n40C_1v62,
+18.2 MHz/V at ss_085C_1v62 and 18.9 MHz/V at typical on the extracted core (tuning
+runs). With the ten-leg tail and the 8.5 um band units it is 13.79 MHz/V (band 00)
+at ss_n40C_1v62, and at least 21.7 MHz/V at every other corner (tuning, signoff
+run), against the 20 MHz/V the end_slope row keeps clear of noise. It has the
+same cause as the stress entry above and the same three attempts.
 
 The slope at the top of vtune comes from segment 3 alone, and that segment is
 depleted there. Its source and drain sit on vtune and its body on vss, so at

@@ -53,28 +53,28 @@ figures come from `signoff run signoff/haulo.toml`, which `make test` makes.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ss_085C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the bands, GHz | at most 2.38 | 2.2335 | 2.1585 | 2.1490 | 2.2992 | 2.1324 |
-| Highest frequency of the bands, GHz | at least 2.50 | 2.6403 | 2.5794 | 2.5649 | 2.7019 | 2.5369 |
-| Least overlap of adjacent bands, % | at least 20 | 38.8 | 24.8 | 27.4 | 47.7 | 35.0 |
-| Largest KVCO, MHz/V | at most 250 | 154.3 | 164.7 | 157.0 | 148.5 | 130.5 |
-| Least KVCO, MHz/V | at least 0 | 18.8 | 3.97 | 18.0 | 30.2 | 19.7 |
-| Start-up to 0.8 Vppd, ns | at most 200 | 51.8 | 73.3 | 72.5 | 37.2 | 65.1 |
-| Tank swing at 200 ns, Vppd | at least 0.8 | 1.97 | 1.37 | 1.22 | 2.80 | 1.80 |
-| Buffered swing into the divider, Vppd | at least 0.5 | 1.80 | 1.27 | 1.11 | 2.52 | 1.63 |
-| Phase noise at 1 MHz, estimate, dBc/Hz | at most -110 | -113.5 | -113.4 | -112.8 | -113.6 | -113.4 |
-| Model against transistors, worst band, % | at most 1 | 0.240 | 0.205 | 0.173 | 0.428 | 0.251 |
-| Supply power, buffer included, mW | at most 15 | 8.63 | | | | |
+| Lowest frequency of the bands, GHz | at most 2.38 | 2.2533 | 2.1767 | 2.1665 | 2.3187 | 2.1495 |
+| Highest frequency of the bands, GHz | at least 2.50 | 2.6143 | 2.5368 | 2.5214 | 2.6793 | 2.5089 |
+| Least overlap of adjacent bands, % | at least 20 | 47.2 | 26.1 | 28.9 | 57.5 | 43.4 |
+| Largest KVCO, MHz/V | at most 250 | 142.1 | 139.8 | 136.5 | 143.2 | 126.1 |
+| Least KVCO, MHz/V | at least 0 | 32.4 | 13.8 | 35.6 | 37.3 | 21.7 |
+| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | 73.3 | 72.5 | 37.2 | 64.7 |
+| Tank swing at 200 ns, Vppd | at least 0.8 | 2.06 | 1.48 | 1.31 | 2.90 | 1.89 |
+| Buffered swing into the divider, Vppd | at least 0.5 | 1.89 | 1.34 | 1.17 | 2.58 | 1.71 |
+| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.3 | -119.2 | -116.5 | -120.5 | -117.5 |
+| Model against transistors, worst band, % | at most 1 | 0.265 | 0.260 | 0.240 | 0.269 | 0.271 |
+| Supply power, buffer included, mW | at most 15 | 8.67 | | | | |
 
 The mismatch rows run 30 fixed-seed samples at both slow corners.
 
 | Row | Limit | ss_n40C_1v62, least of 30 | ss_085C_1v62, least of 30 |
 |---|---|---|---|
-| Tank swing at 200 ns, Vppd | at least 0.8 | 1.368 (sample 6) | 1.219 (sample 2) |
-| Negative-conductance margin, worst band | at least 2 | 3.38 (sample 2) | 2.58 (sample 2) |
+| Tank swing at 200 ns, Vppd | at least 0.8 | 1.475 (sample 22) | 1.308 (sample 22) |
+| Negative-conductance margin, worst band | at least 2 | 3.48 (sample 22) | 2.68 (sample 22) |
 
-The stretch rows are missed: the least overlap is 24.8% against 30%, and the
-phase noise at typical is -113.5 dBc/Hz against -118. With en low the IP draws
-5.2 nA at typical (power run, off_na).
+The overlap stretch row is missed, 26.1% against 30% at ss_n40C_1v62; the phase
+noise stretch row, -118 dBc/Hz at typical, is met at -118.3. With en low the IP
+draws 5.3 nA at typical (power run, off_na).
 
 ## Tuning
 
@@ -88,74 +88,115 @@ pin's own voltage, each point a straight-line fit over a 50 mV window. The grey
 stripe is the 2.38 to 2.50 GHz that the union must cover. At typical the bands
 are:
 
-| Band | Frequency at 0.2 V, GHz | Frequency at 1.6 V, GHz | Least KVCO, MHz/V | Largest KVCO, MHz/V |
+| Band | Frequency at 0.225 V, GHz | Frequency at 1.575 V, GHz | Least KVCO, MHz/V | Largest KVCO, MHz/V |
 |---|---|---|---|---|
-| 00 | 2.4708 | 2.6403 | 58.0 | 154.3 |
-| 01 | 2.3856 | 2.5366 | 34.7 | 133.5 |
-| 10 | 2.3069 | 2.4446 | 24.5 | 133.0 |
-| 11 | 2.2335 | 2.3613 | 18.8 | 130.6 |
+| 00 | 2.4490 | 2.6124 | 60.8 | 142.1 |
+| 01 | 2.3805 | 2.5269 | 53.3 | 125.5 |
+| 10 | 2.3158 | 2.4484 | 39.9 | 120.0 |
+| 11 | 2.2543 | 2.3781 | 32.4 | 118.3 |
 
-KVCO peaks near vtune 0.5 to 1.0 V and falls toward the top of the range, where
-segment 3's transition ends. At ss_n40C_1v62 band 11 falls to 3.97 MHz/V at the
-top, so your PLL's loop gain changes by about forty times across that band.
-Keep the top 0.1 V of vtune out of your lock range at slow and cold, or let the
-band selection place the target near mid vtune. The project's own goal of at
-least 20 MHz/V at both ends of every band is missed there, as the design review
-table records.
+KVCO peaks between vtune 0.45 and 1.3 V, by band and corner, and falls toward the top of the range, where
+segment 3's transition ends. At ss_n40C_1v62 band 00 falls to 13.8 MHz/V at the
+top, so your PLL's loop gain changes by about ten times across that band. Keep
+the top 0.1 V of vtune out of your lock range at slow and cold, or let the band
+selection place the target near mid vtune. The project's own row of at least
+20 MHz/V at both ends of every band is missed there and stands as out of reach
+with this topology (the design failure notes, Flat top of vtune at slow and
+cold).
 
 ## Start-up
 
 Oscillation starts from the rising edge of en, with no initial condition, from
 the tank's thermal noise alone. The var_bias taps charge first, and the tail
 switches on about 40 ns later, so the varactor gates have settled before the
-swing grows. The tank reaches 0.8 Vppd within 75 ns at every corner (startup
-row above), and the frequency is within 0.1% of its final value within 126 ns
-(freq_settle_ns, 125.4 ns in the worst of the 200-sample record). A band change
-while running settles within 18 ns, and en low for 50 ns followed by a new edge
-starts again the same way.
+swing grows. The tank reaches 0.8 Vppd within 76 ns at every corner and in
+every mismatch sample, the frequency is within 0.1% of its final value within
+118 ns, and a band change while running settles within 20 ns (startup run,
+extracted core, 30 samples at each slow corner: worst 75.0 ns at ss_n40C_1v62
+sample 5, 117.1 ns at ss_085C_1v62 sample 27 and 20.0 ns at ss_n40C_1v62 sample
+27). en low for 50 ns followed by a new edge starts again the same way. The tail
+carries 3.39 mA on average while oscillating at typical and 4.56 mA at
+ff_n40C_1v98, 0.080 mA per um of its resistor's width. On a 1 us ramp of vdd, the
+divider's supply and en from 0 to 1.62 V, the oscillator starts once vdd reaches
+1.22 V at ss_n40C_1v62 and 1.29 V at ss_085C_1v62 (runs/modes.md, `make modes`,
+extracted core).
 
 ![Start-up over 200 mismatch samples](startup.png)
 
 `make record` runs the whole startup bench in 200 mismatch samples at each slow
-corner at 1.62 V (runs/startup_200.md, extracted core). Every one of the 400
-samples ran and held every row and goal of its figures:
+corner at 1.62 V (runs/startup_200.md, extracted core). That record and its plot
+were made before the tail's ten legs and the 8.5 um band units and were not run
+again; the figures of the 30-sample rows above are the current ones. Every one
+of its 400 samples ran and held every bound of its figures:
 
 | Figure | ss_n40C_1v62, worst of 200 | ss_085C_1v62, worst of 200 | Bound |
 |---|---|---|---|
 | Start-up to 0.8 Vppd, ns | 75.84 | 74.92 | at most 200 |
 | Tank swing at 200 ns, Vppd | 1.362 | 1.214 | at least 0.8 |
 | Buffered swing, Vppd | 1.256 | 1.100 | at least 0.5 |
-| Divider tail Vds, V | 0.409 | 0.454 | at least 0.2 (project goal) |
-| Thin-oxide stress, V | 1.721 | 1.704 | at most 1.95 (project goal) |
-| Settling after a band change, ns | 15.55 | 17.18 | at most 80 (project goal) |
+| Divider tail Vds, V | 0.409 | 0.454 | at least 0.2 (own row) |
+| Thin-oxide stress, V | 1.721 | 1.704 | at most 1.95 (own row) |
+| Settling after a band change, ns | 15.55 | 17.18 | at most 80 (own row) |
 
-The record took 3462 s of wall time for the start-up samples and 596 s for the
-tuning sweep, on 8 cores shared with other work.
+The record took 3462 s of wall time for the start-up samples, on 8 cores shared
+with other work; the tuning sweep, made again, took 977 s.
 
 ## Phase noise
 
 The phase noise is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in a transient, so `scripts/pn.py` combines a Leeson term,
 L = 10 log10[(2FkT / Ps) (f0 / (2 QL df))^2], with an FM term, K^2 Sv / (2 df^2).
-Ps comes from the swing of a 100 ns transient, QL from the extracted tank's .ac
-admittance, F from .noise at the balanced bias point as the total differential
-noise current at the tank over that of the tank's loss alone, and Sv from
-.noise at the varactor gates and the var_bias taps. Each band is taken at its
-steepest small-signal KVCO and at both ends of vtune. The noise of your loop
-filter belongs to your PLL and is left out. At typical (phase_noise run,
-extracted core):
+Ps comes from the swing of a 100 ns transient, QL and the tank's loss G from the
+extracted tank's .ac admittance, and Sv from .noise at the varactor gates and
+the var_bias taps. Each band is taken at its steepest small-signal KVCO and at
+both ends of vtune. The noise of your loop filter belongs to your PLL and is
+left out. Two estimates are printed at each point:
 
-| Point | f0, GHz | Swing, Vppd | F | QL | K, MHz/V | Leeson | FM | Of which taps | Total, dBc/Hz |
-|---|---|---|---|---|---|---|---|---|---|
-| band 11, vtune 0.2 V | 2.2045 | 1.96 | 7.40 | 6.05 | 53 | -118.3 | -127.8 | -132.9 | -117.9 |
-| band 11, steepest | 2.3086 | 2.10 | 7.74 | 6.10 | 156 | -118.2 | -118.4 | -123.4 | -115.3 |
-| band 10, steepest | 2.3931 | 2.22 | 8.16 | 6.25 | 174 | -118.1 | -117.5 | -122.5 | -114.8 |
-| band 01, steepest | 2.4873 | 2.36 | 8.65 | 6.44 | 195 | -118.0 | -116.5 | -121.5 | -114.2 |
-| band 00, steepest | 2.5937 | 2.53 | 9.25 | 6.66 | 221 | -117.9 | -115.4 | -120.5 | -113.5 |
-| band 00, vtune 1.6 V | 2.6363 | 2.63 | 9.41 | 6.68 | 3 | -118.0 | -151.5 | -156.5 | -118.0 |
+- Cycle-averaged, the one the phase-noise row takes. The bench holds the tank's
+  differential voltage at A cos theta, around the steady common mode, through DC
+  feeds that are open at the carrier (1 kH, and 1 Gohm switched to 1 mohm), at
+  37 points of half a cycle, and reads the pair's and tail's noise current from
+  .noise at each. pn.py weights each by 2 sin^2 theta, the tank's sensitivity to
+  a current at that phase, and averages over the cycle; F is that average plus
+  the tank's own noise, over 4kTG. The FM term takes the large-signal KVCO, from
+  transients of the oscillator itself a vtune step either side of the point.
+- Balanced-point, a bound: F from .noise at the balanced bias point, where the
+  pair's noise is gamma times its full small-signal gm, and the FM term with the
+  small-signal KVCO. This overstates both terms.
 
-At the steep points the FM term of the 10 kohm varactor bias resistors is as
-large as the Leeson term. The worst corner is ss_085C_1v62 at -112.8 dBc/Hz.
+At typical (phase_noise run, extracted core), each total in dBc/Hz at 1 MHz:
+
+| Point | f0, GHz | Swing, Vppd | QL | F, cycle / balanced | K, MHz/V, large / small | Leeson, cycle | FM, cycle | Total, cycle | Limited by | Total, balanced |
+|---|---|---|---|---|---|---|---|---|---|---|
+| band 11, vtune 0.2 V | 2.2241 | 2.06 | 6.14 | 2.27 / 7.57 | 40 / 54 | -123.9 | -130.2 | -123.0 | Leeson | -118.1 |
+| band 11, steepest (1.075 V) | 2.3310 | 2.22 | 6.21 | 2.27 / 7.94 | 116 / 161 | -124.0 | -121.0 | -119.2 | FM | -115.3 |
+| band 10, steepest (1.075 V) | 2.4015 | 2.30 | 6.33 | 2.31 / 8.29 | 117 / 176 | -123.9 | -120.9 | -119.2 | FM | -114.8 |
+| band 01, steepest (1.075 V) | 2.4785 | 2.41 | 6.47 | 2.34 / 8.68 | 123 / 193 | -123.9 | -120.4 | -118.8 | FM | -114.3 |
+| band 00, steepest (1.075 V) | 2.5637 | 2.54 | 6.64 | 2.38 / 9.14 | 135 / 213 | -124.0 | -119.6 | -118.3 | FM | -113.7 |
+| band 00, vtune 1.6 V | 2.6048 | 2.61 | 6.65 | 2.39 / 9.29 | 65 / 3 | -124.0 | -125.9 | -121.9 | Leeson | -118.1 |
+
+The FM term is mostly the 10 kohm varactor gate resistors' noise (about 3.5 dB
+above the taps'), and it limits wherever KVCO is steep. Over the corners the
+worst cycle-averaged estimate is -116.52 dBc/Hz at ss_085C_1v62 (band 11 at its
+steepest point) and the worst balanced-point bound -113.09 dBc/Hz at the same
+corner:
+
+| Corner | Cycle-averaged, dBc/Hz | At | F there | Balanced-point bound, dBc/Hz |
+|---|---|---|---|---|
+| tt_027C_1v80 | -118.28 | band 00, steepest | 2.38 | -113.74 |
+| ss_n40C_1v62 | -119.24 | band 11, steepest | 2.08 | -113.68 |
+| ss_085C_1v62 | -116.52 | band 11, steepest | 2.50 | -113.09 |
+| ff_n40C_1v98 | -120.50 | band 00, steepest | 1.95 | -113.85 |
+| ff_085C_1v98 | -117.51 | band 00, steepest | 2.50 | -113.66 |
+
+A hand class-B figure for band 11 at vtune 0.2 V, with this run's inputs: the
+swing's peak A = 1.03 V on the tank's loss G = 2.835 mS gives Ps = A^2 G / 2 =
+1.50 mW, and f0 / (2 QL df) = 2.2241 GHz / (2 x 6.14 x 1 MHz) = 181. With the
+class-B pair's F near 1 + gamma (Rael and Abidi; Hajimiri and Lee), and gamma
+between 1 and 2 for short channels, the Leeson term is -124.4 to -122.6 dBc/Hz.
+The cycle-averaged estimate, -123.9 with F 2.27, lies inside that range; the
+balanced-point F of 7.57 gives -118.6, about 5 dB high, as the same arithmetic
+with that F reproduces.
 
 ## Supply pushing
 
@@ -167,19 +208,19 @@ MHz/V from 1.62 to 1.8 V and from 1.8 to 1.98 V:
 
 | Band | vtune 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V |
 |---|---|---|---|---|---|---|
-| 00 | -116 / -91 | -153 / -120 | -179 / -150 | -183 / -164 | -178 / -166 | -163 / -165 |
-| 01 | -104 / -83 | -137 / -111 | -157 / -135 | -164 / -147 | -163 / -155 | -136 / -151 |
-| 10 | -88 / -73 | -116 / -98 | -135 / -117 | -151 / -134 | -147 / -144 | -114 / -136 |
-| 11 | -70 / -62 | -97 / -84 | -121 / -105 | -140 / -125 | -132 / -134 | -98 / -121 |
+| 00 | -109 / -87 | -144 / -114 | -169 / -142 | -177 / -156 | -177 / -164 | -163 / -168 |
+| 01 | -99 / -80 | -130 / -104 | -147 / -128 | -151 / -137 | -151 / -144 | -134 / -147 |
+| 10 | -85 / -70 | -112 / -93 | -123 / -112 | -129 / -119 | -132 / -128 | -112 / -130 |
+| 11 | -70 / -60 | -93 / -80 | -104 / -96 | -116 / -106 | -120 / -117 | -99 / -118 |
 
-The steepest pushing is -183 MHz/V (band 00 at vtune 0.9 V), about as large as
-KVCO itself. The taps' 0.25 pF bypasses against the string's few kilohms form a
-pole of a few hundred megahertz, so the pushing at 1 MHz is the static figure
-above. Supply noise of
-24 nV/rtHz at 1 MHz alone gives -110 dBc/Hz there, and 1 mV of ripple at 1 MHz
-gives spurs at -21 dBc. Feed vdd from a regulator whose noise at 1 MHz stays
-well below 24 nV/rtHz (for example 8 nV/rtHz, 10 dB below the limit), and keep
-ripple at 1 MHz below 0.1 mV for spurs under -40 dBc.
+The steepest pushing is -177 MHz/V (band 00 at vtune 0.9 to 1.1 V), about as
+large as KVCO itself. The taps' 0.25 pF bypasses against the string's few
+kilohms form a pole of a few hundred megahertz, so the pushing at 1 MHz is the
+static figure above. Supply noise of 25 nV/rtHz at 1 MHz alone gives
+-110 dBc/Hz there, and 1 mV of ripple at 1 MHz gives spurs at -21 dBc. Feed vdd
+from a regulator whose noise at 1 MHz stays well below 25 nV/rtHz (for example
+8 nV/rtHz, 10 dB below the limit), and keep ripple at 1 MHz below 0.1 mV for
+spurs under -40 dBc. The model follows this pushing within 12.75% (Model, below).
 
 ## Device stress
 
@@ -190,16 +231,16 @@ class, the worst over the bench's three runs. The kit rates these devices at
 
 | Class | tt_027C_1v80 | ss_n40C_1v62 | ss_085C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|---|
-| Pair, V | 1.35 | 1.10 | 1.06 | 1.76 | 1.29 |
-| Varactors, V | 2.03 | 1.72 | 1.70 | 2.38 | 2.20 |
-| Band switches, V | 1.46 | 0.99 | 1.22 | 1.79 | 1.53 |
-| Buffer, V | 1.69 | 1.30 | 1.34 | 1.95 | 1.87 |
-| Worst, stress_v | 2.03 | 1.72 | 1.70 | 2.38 | 2.20 |
+| Pair, V | 1.35 | 1.10 | 1.04 | 1.75 | 1.27 |
+| Varactors, V | 2.03 | 1.70 | 1.68 | 2.40 | 2.20 |
+| Band switches, V | 1.46 | 1.05 | 1.16 | 1.79 | 1.52 |
+| Buffer, V | 1.70 | 1.34 | 1.33 | 1.96 | 1.88 |
+| Worst, stress_v | 2.03 | 1.70 | 1.68 | 2.40 | 2.20 |
 
 The varactor of segment 3, whose gate sits near vdd to keep the top of vtune
 alive, exceeds the rating at typical and at both fast corners, and the
-buffer's current sinks reach 1.955 V at ff_n40C_1v98. This is open (the
-project's stress goal, on the pending list, with three attempts recorded in
+buffer's current sinks reach 1.959 V at ff_n40C_1v98. This is open (the
+project's stress row, on the pending list, with three attempts recorded in
 the design failure notes). Devices with a terminal on vdd see vdd itself, 1.98 V
 at the top of the supply range.
 
@@ -218,7 +259,9 @@ swing. The second factor puts the inductor's series loss R into L, and the last
 is the shift from the swing's third and fifth harmonics. The swing is the
 amplitude at which the core's large-signal conductance cancels the tank's loss,
 scaled with the tail current, which follows vdd through the tail resistor.
-The varactor curve follows vdd through the var_bias taps. Start-up is the
+Each of the three varactor segments follows its own var_bias tap, a fixed
+fraction of vdd, so the model's supply pushing comes through the taps and the
+tail as the circuit's does. Start-up is the
 tail's delay after en, then growth from the tank's thermal noise at the rate
 that the small-signal conductance sets. Its parameters are read from a file
 named by `+haulo_params=PATH`, and the parameter STEPS sets how many output
@@ -226,36 +269,44 @@ samples make one period (8 by default).
 
 The model bench (`scripts/model_bench.py`, the `model` bench of
 `signoff/haulo.toml`) sets these parameters at each corner from block runs at
-that corner: one band unit on and off, the varactor with var_bias over vtune and
-swing, and the extracted core with the buffer, the divider load and the
-inductor, driven at code 00 and mid vtune for its parasitic capacitance and
-loss. It then runs the model in Icarus and the whole oscillator in ngspice at
-mid vtune in each band. model/params holds the parameters of the five corners,
-written by `make model-params` from the same bench.
+that corner: one band unit on and off, each varactor segment with var_bias over
+vtune, swing and the supply, and the extracted core with the buffer, the divider
+load and the inductor, driven at the model's own frequency and swing along each
+band's tuning range and, in bands 00 and 11, at 1.62, 1.8 and 1.98 V. That drive
+is read in three passes, each where the pass before left the model. The bench
+then runs the model in Icarus and the whole oscillator in ngspice in each band:
+at mid vtune, at seven vtune points for KVCO, and in bands 00 and 11 at the three
+supplies with vtune at 0.9 V for the pushing. model/params holds the parameters
+of the five corners, written by `make model-params` from the same bench.
 
-| Corner | Band 00, % | Band 01, % | Band 10, % | Band 11, % | Worst, % |
-|---|---|---|---|---|---|
-| tt_027C_1v80 | +0.002 | -0.144 | -0.239 | -0.240 | 0.240 |
-| ss_n40C_1v62 | +0.093 | -0.103 | -0.185 | -0.205 | 0.205 |
-| ss_085C_1v62 | +0.067 | -0.104 | -0.173 | -0.162 | 0.173 |
-| ff_n40C_1v98 | -0.022 | -0.195 | -0.371 | -0.428 | 0.428 |
-| ff_085C_1v98 | -0.007 | -0.192 | -0.251 | -0.245 | 0.251 |
+| Corner | Band 00, % | Band 01, % | Band 10, % | Band 11, % | Worst, % | KVCO, worst, % | Pushing, worst, % |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | -0.196 | -0.239 | -0.265 | -0.198 | 0.265 | 2.13 | 3.65 |
+| ss_n40C_1v62 | -0.085 | -0.260 | -0.224 | -0.104 | 0.260 | 9.31 | 11.89 |
+| ss_085C_1v62 | -0.122 | -0.240 | -0.233 | -0.101 | 0.240 | 5.64 | 12.75 |
+| ff_n40C_1v98 | -0.258 | -0.258 | -0.269 | -0.241 | 0.269 | 1.58 | 3.53 |
+| ff_085C_1v98 | -0.196 | -0.271 | -0.261 | -0.168 | 0.271 | 2.60 | 8.05 |
 
-The table gives the model's frequency less the transistors', at mid vtune, in
-percent of the transistors' (model run, extracted core). The error grows by
-about 0.1% for each band unit switched on, because a unit in place in the drawn
-core adds 1 to 2.5 fF less than the band_unit schematic alone. The model's swing
-is within about 2.5% of the transistors' and its start-up within 0.4 ns.
+The band columns give the model's frequency less the transistors', at mid
+vtune, in percent of the transistors' (model_agreement, at most 1%). The KVCO
+column is the largest error of the model's KVCO against the transistors' over
+seven vtune points of every band (the own row model_kvco, at most 10%), and the
+pushing column the largest error of its supply pushing from 1.62 to 1.98 V at
+vtune 0.9 V in bands 00 and 11 (model_pushing, at most 20%). All come from the
+model run, on the extracted core. The model's swing is within about 3% of the
+transistors'. Budget your loop gain with the KVCO error in mind at slow and cold,
+where it is largest.
 
 ## Band selection
 
 rtl/band_select.sv picks the band for you by counting. Hold vtune at its
 midpoint, give the target count, and pulse start. It counts the edges of your
-prescaler's output (the VCO divided by 16) over WINDOW reference cycles, decides
-bit 1 and then bit 0 by successive approximation, and then counts the two bands
-either side of the target and keeps the one whose range is more likely to hold
-it. After each band change it waits SETTLE reference cycles, 250 ns at 32 MHz,
-against 18 ns of settling in the worst start-up sample and 126 ns for the
+prescaler's output (the VCO divided by 16) over WINDOW reference cycles, 1 MHz a
+count at 32 MHz. It counts band 10 first to decide bit 1, then the band either
+side of the target to decide bit 0, and where the target lies between two bands'
+counts it keeps the one whose range is more likely to hold it. Band 00 takes a
+third count. After each band change it waits SETTLE reference cycles, 250 ns at
+32 MHz, against 18 ns of settling in the worst start-up sample and 126 ns for the
 frequency to settle after en.
 
 | Port | Direction | Description |
@@ -270,51 +321,81 @@ frequency to settle after en.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| WINDOW | 64 | reference cycles of counting, 2 us and 8 MHz a count at 32 MHz |
+| WINDOW | 512 | reference cycles of counting, 16 us and 1 MHz a count at 32 MHz |
 | SETTLE | 8 | reference cycles of waiting after each band change |
+| SPLIT_11_10, SPLIT_10_01, SPLIT_01_00 | 17, 14, 11 | where each pair's switch lies between the lower band's count and the upper's, in 32nds |
+| SPLIT_DENOMINATOR | 32 | the denominator of the three splits |
 
-At mid vtune each band's frequency lies near the top of its range, because
-KVCO falls toward the top of vtune. The final compare therefore moves from the
-lower band to the upper one a quarter of the way from the lower band's count to
-the upper's, not halfway. A search takes at most four windows of counting and waiting, 293 reference cycles or about 9.2 us.
+At mid vtune each band's frequency does not sit at the middle of its range,
+because KVCO falls toward the top of vtune, and by how much differs from pair to
+pair. So the switch between two bands lies a fixed fraction of the way from the
+lower band's count to the upper's, one fraction for each pair, placed where the
+centre of the two bands' overlap falls at the five corners' model parameters:
+0.49 to 0.62 of the way up for bands 11 and 10, 0.45 to 0.57 for 10 and 01, and
+0.35 to 0.52 for 01 and 00. The centre moves with temperature, which counts at
+one vtune cannot show, so each switch lies up to 14.6 MHz from its overlap's
+centre (at ff_085C_1v98, band_select run). A search takes at most three windows
+of counting and waiting, 1563 reference cycles or 48.84 us at 32 MHz.
+
+Hold vtune within 90 mV of vdd / 2 while the search runs. Over that range every
+target inside two bands' overlap gets a band that reaches it with at least one
+count, 1 MHz, to spare, at every corner's parameters. At 100 mV below the
+midpoint the least margin falls to 0.04 counts, and at 110 mV below one target
+at ss_085C_1v62 gets a band that cannot reach it; above the midpoint 110 mV still
+keeps 2.92 counts (runs/band_hold.md, `make hold`, around the model, outside CI).
+Within 50 mV either side the least margin is 5.04 counts, at ss_085C_1v62 with
+vtune 50 mV low (band_select run, the band_select_margin row).
 
 The band_select bench (`scripts/band_select_bench.py`) runs the logic in Icarus
-around the model with each corner's parameters, at vtune = vdd / 2 and a 32 MHz
-reference. It steps the target over the whole union in 10 MHz steps, 20 MHz
-beyond both ends, and 1 MHz either side of every band edge, and fails wherever
-the chosen band's range at that corner does not hold the target. A reset test in
-Icarus fails on any unknown output after reset.
+around the model with each corner's parameters, with vtune held at vdd / 2 and
+50 mV either side of it, and a 32 MHz reference. It steps the target over the
+whole union on a 1 MHz grid, 20 MHz beyond both ends, and 1 MHz either side of
+every band edge, and fails wherever the chosen band's range at that corner does
+not hold the target. A reset test in Icarus fails on any unknown output after
+reset. Figures from the band_select run in `signoff run signoff/haulo.toml`,
+around the model, whose parameters come from the extracted core:
 
-| Corner | Targets inside the union | Outside it | Failures | Least margin of a band switch inside its overlap, MHz |
+| Corner | Targets inside the union | Outside it | Failures | Least margin, counts, at -50, 0 and +50 mV |
 |---|---|---|---|---|
-| tt_027C_1v80 | 53 | 6 | 0 | 14.3 |
-| ss_n40C_1v62 | 56 | 7 | 0 | 12.7 |
-| ss_085C_1v62 | 56 | 7 | 0 | 9.3 |
-| ff_n40C_1v98 | 53 | 6 | 0 | 31.5 |
-| ff_085C_1v98 | 55 | 6 | 0 | 8.2 |
+| tt_027C_1v80 | 365 | 41 | 0 | 25.54, 29.59, 23.59 |
+| ss_n40C_1v62 | 358 | 43 | 0 | 8.69, 12.69, 8.92 |
+| ss_085C_1v62 | 355 | 42 | 0 | 5.04, 10.04, 15.04 |
+| ff_n40C_1v98 | 363 | 43 | 0 | 35.71, 42.79, 38.22 |
+| ff_085C_1v98 | 358 | 43 | 0 | 12.95, 16.95, 22.95 |
 
 The reset test finds no unknown output. `flow/band_select.sh` takes the logic
-through the stock OpenROAD flow on sky130_fd_sc_hd (about 1,150 cells), with
-slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5% derate, vco_div at
-6.0 ns and clk_ref at 31.25 ns. Detailed routing ends with no violation, the
-worst setup slack is 0.549 ns (slow) and the worst hold slack 0.107 ns (fast)
-(band_select_flow run). The flow's LVS step is not run, because as installed it
-stops on a pin-count mismatch in the platform's own CDL before it compares
-anything.
+through the stock OpenROAD flow on sky130_fd_sc_hd (about 2,340 cells after
+synthesis), with slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners and a 5%
+derate, vco_div at 6.0 ns and clk_ref at 31.25 ns. Detailed routing ends with no
+violation, the worst setup slack is 0.611 ns (slow) and the worst hold slack
+0.141 ns (fast) (band_select_flow run). The flow's LVS step is not run, because
+as installed it stops on a pin-count mismatch in the platform's own CDL before
+it compares anything.
 
 ## Layout
 
 ![vco_core layout](vco_core.png)
 
-The core is 118 um by 189 um. The tank stack runs down the axis between two
+The core is 119.8 um by 251.6 um. The tank stack runs down the axis between two
 metal 5 rails over metal 4: c_fixed as two anti-parallel halves, the three
 varactor slices, the three band units, then the pair as a common centroid (ABBA
-over BAAB) with dummies and a tap ring, and the tail under it. var_bias and the
-band drivers sit beside the stack. The rails' resistance, 0.146 ohm a side, is
-counted from their squares in cells/tank_rails.spice, because capacitance-only
-extraction drops it. `signoff run signoff/vco_core.toml` checks DRC and LVS and
-the core's own margin (core_gm_margin, least 2.57 at ss_085C_1v62 in 30
-samples). The picture is made by `make doc/vco_core.png`.
+over BAAB) with dummies and a tap ring. Under the pair the tail's ten res_high_po
+legs lie in one row in a single ring, with a shorted dummy leg at each end, and the
+enable switch under them. var_bias and the band drivers sit beside the stack.
+
+| Pin | Layer | Size | Current |
+|---|---|---|---|
+| vss | metal 4 and 5, metal 3 under its lower half | 75.6 um by 4 um, along the core's bottom edge under the tail switch | the tail's 4.6 mA average at ff_n40C_1v98, sized for 6 mA |
+| vdd | metal 3 to 5 | 8.4 um by 4 um, on the bias string's rail | the bias string's 0.26 mA; the tank's current enters through the inductor |
+
+Capacitance-only extraction drops the wires' resistance, so it is counted from
+their squares and cuts and kept in the simulated netlist: the tank rails, 0.146
+ohm a side (cells/tank_rails.spice), and the supply paths, vdd 0.13 ohm and vss
+0.25 ohm (cells/supply_rails.spice). The layout script's comments list each
+supply path with its width, current and squares. `signoff run
+signoff/vco_core.toml` checks DRC and LVS and the core's own margin
+(core_gm_margin, least 2.654 at ss_085C_1v62 sample 22 in 30 samples at each
+corner). The picture is made by `make doc/vco_core.png`.
 
 ## What was not run
 
@@ -323,17 +404,25 @@ samples). The picture is made by `make doc/vco_core.png`.
 - The inductor is a lumped model with a fixed Q of 10. No field solver was run,
   and its own capacitance is an estimate of 20 fF an end.
 - Extraction is capacitance only. The wires' resistance is left out except the
-  tank rails, which are counted from their squares.
+  tank rails and the supply paths, which are counted from their squares.
 - The buffer, the rails and the bench-side divider are not drawn; they keep
   estimated wire loads.
 - Supply pushing is static, from tuning curves at three supplies. No transient
   with ripple on vdd was run.
-- Device stress is checked against the kit's 1.95 V figure only. No ageing or
-  hot-carrier model was run.
+- Device stress is checked against the kit's 1.95 V figure only. No ageing,
+  hot-carrier or electromigration model was run; the supply wires are sized
+  from the kit's current-density figures by hand, in the layout script's comments.
+- The tail resistor's self-heating is not simulated; its density is held at
+  or below the kit's preferred 0.1 mA/um instead.
 - The band-selection bench runs around the model, not the transistors, and the
   model changes frequency at once on a band change, so the logic's wait after
-  each change is not exercised there.
+  each change is not exercised there. Its hold tolerance comes from sweeps around
+  the model, outside CI.
 - The flow's LVS and its GDS DRC of the band-selection block are not run.
+- The 200-sample start-up record (runs/startup_200.md and the start-up plot)
+  was made before the tail's ten legs and the 8.5 um band units and was not run
+  again; the tuning sweep, the pushing, the crossings and the supply ramp were
+  made again after them.
 
 ## Why the plain blocks were chosen
 
@@ -344,7 +433,7 @@ meets the specification, for the reasons below.
 |---|---|---|
 | vco_pair | nfet_01v8_lvt, 120 um a side, L 0.18 um | The low threshold leaves the resistor tail about 0.15 V more headroom at 1.62 V than nfet_01v8 would. Margin comes from width at the tail's own current, never from more current, because the fast corner's swing already sets the stress. The longer channel lowers gds, which is part of the tank's loss |
 | vco_tail | res_high_po, about 320 ohm, behind an nfet_01v8_lvt switch | A resistor adds only thermal noise, so no bias flicker noise is up-converted into close-in phase noise as a mirror's would be. Its current follows vdd, which is part of the supply pushing below |
-| vco_varactor | nfet_01v8 in inversion mode, source and drain on vtune, gate AC-coupled through cap_mim_m3_1 | The kit's thin-oxide device is modelled at every corner and in mismatch. AC coupling lets each of the three segments a side sit on its own var_bias tap, so their steep transitions are spread over vtune. The largest KVCO of a band is 1.21 to 1.51 times its mean slope in the tuning sweep (runs/tuning_sweep.csv, extracted core), where a single bias would give about twice |
+| vco_varactor | nfet_01v8 in inversion mode, source and drain on vtune, gate AC-coupled through cap_mim_m3_1 | The kit's thin-oxide device is modelled at every corner and in mismatch. AC coupling lets each of the three segments a side sit on its own var_bias tap, so their steep transitions are spread over vtune. The largest KVCO of a band is 1.15 to 1.50 times its mean slope in the tuning sweep (runs/tuning_sweep.csv, extracted core), where a single bias would give about twice |
 | band_bank | per bit an inverter pair from vdd on the switch gate, and an inverter from the 1.0 V tap on the switch's source and drain | A full-swing gate gives the lowest on-resistance, a Q near 30 for each unit. When the switch is off its nodes sit near half of vdd, which keeps the junctions reverse-biased over the swing and the gate oxide inside its rating. Static CMOS draws no current |
 | out_buf | nfet_01v8_lvt followers with their bodies on their sources, nfet_01v8 sinks from a res_high_po reference | A follower loads the tank with little more than its gate capacitance and drives the divider's input pair with a gain near 0.9. The low threshold and the tied body keep the divider's tail in saturation at slow and cold |
 
