@@ -73,9 +73,10 @@ of ``signoff/haulo.toml`` that ``make test`` makes, on 2026-12-25.
        0.271%, band 01 at ff_085C_1v98; met. No fault that drops the term is
        planted. The planted bit-1 driver fault moved the figure to 2.97 to
        3.78% over the corners when it was aimed at model_agreement (signoff
-       run of 2026-12-25); it is now aimed at the shorter overlap row, which
-       it takes to 0.2% at typical and 18.4% at ff_n40C_1v98 (tuning with the
-       patch applied). See 26
+       run of 2026-12-25). It is now aimed at the own row band_order, whose
+       gm_margin bench takes seconds a corner: with the patch the least band
+       step is -76.3 MHz at typical and -76.5 MHz at ff_n40C_1v98, against at
+       least 20 (gm_margin with the patch applied). See 26
    * - 8
      - Monotonic row decided by measurement noise
      - serious
@@ -293,9 +294,9 @@ of ``signoff/haulo.toml`` that ``make test`` makes, on 2026-12-25.
      - Each bound is an own [[spec]] row in signoff/haulo.toml; the script,
        its tests and its step are gone
      - ``signoff run signoff/haulo.toml`` judges stress, stress_start_margin,
-       div_headroom, freq_settle, band_settle, band_swing and end_slope at every
-       corner, the five start-up rows after stress again over 30 samples at both
-       slow corners, and
-       gm_margin_design, band_select_margin, model_kvco and model_pushing; the
-       goals group has no [[goal]] to judge. stress stays open and end_slope
-       stands as out of reach (see the failures notes)
+       div_headroom, freq_settle, band_settle, band_swing and end_slope at
+       every corner, the five start-up rows after stress again over 30
+       samples at both slow corners, and band_order, gm_margin_design,
+       band_select_margin, model_kvco and model_pushing; the goals group has
+       no [[goal]] to judge. stress stays open and end_slope stands as out of
+       reach (see the failures notes)

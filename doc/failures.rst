@@ -169,8 +169,10 @@ With the final compare split evenly between the two bands' counts, 4 targets at
 ss_n40C_1v62 (2.3592, 2.3629, 2.4616 and 2.4629 GHz) chose a band whose top lay
 1 to 2 MHz below them (band_select bench around the model). At mid vtune each
 band's frequency sits near the top of its range, so the even split favours the
-lower band too long. The compare now moves to the upper band a quarter of the
-way up from the lower band's count, and no target fails at any corner.
+lower band too long. The compare then moved to the upper band a quarter of the
+way up from the lower band's count, and no target failed at any corner; each
+pair now has its own split (Band selection's single split missed on the narrower
+bands, below).
 
 Counter too slow at the slow corner
 -----------------------------------

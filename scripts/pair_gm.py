@@ -167,20 +167,29 @@ def main(argv=None):
         print(f"pair on {first} and {second}: {len(sides[first])} and {len(sides[second])} devices")
 
         # compute each band and vtune end
-        results = []
+        results = {}
         for band in BANDS:
             for end in ENDS:
                 result = margin(args.dir, band, end, mosfets)
                 print(f"band {band}, vtune end {end}: f0 {result['f0'] / 1e9:.4f} GHz, "
                       f"pair gm {result['gm'] * 1e3:.3f} mS, tank loss {result['loss'] * 1e3:.3f} mS")
-                results.append(result)
+                results[band, end] = result
     except MeasurementError as error:
         print(f"pair_gm.py: {error}", file=sys.stderr)
         return 1
 
-    # report every margin; the least is judged
-    for result in results:
+    # each code's resonance below the code before it, at each vtune end
+    steps = []
+    for end in ENDS:
+        for higher, lower in zip(BANDS[:-1], BANDS[1:]):
+            step = results[higher, end]["f0"] - results[lower, end]["f0"]
+            print(f"vtune end {end}: band {higher} to {lower} lowers f0 by {step / 1e6:.1f} MHz")
+            steps.append(step)
+
+    # report every margin, then the least band step; the least of each is judged
+    for result in results.values():
         print(f"margin = {result['margin']:.4f}")
+    print(f"band_step_mhz = {min(steps) / 1e6:.2f}")
     return 0
 
 

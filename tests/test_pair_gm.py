@@ -70,6 +70,40 @@ def test_margin_known_answer(tmp_path, worst_first):
     assert min(margins) == pytest.approx(pair_cases.PAIR_GM_S / 2 / 2.7e-3, rel=1e-3)
 
 
+def band_step(result):
+    lines = [line for line in result.stdout.splitlines() if line.startswith("band_step_mhz = ")]
+    assert len(lines) == 1, result.stdout
+    return float(lines[0].split(" = ")[1])
+
+
+# resonances in MHz of bands 00, 01, 10 and 11: steps of 80, 70 and 60 MHz at end 0, and
+# 90, 45 and 75 MHz at end 1
+STEPPED = {"0": (2600, 2520, 2450, 2390), "1": (2750, 2660, 2615, 2540)}
+
+
+def resonances(table):
+    return {(band, end): mhz * 1e6 for end, row in table.items() for band, mhz in zip(("00", "01", "10", "11"), row)}
+
+
+@pytest.mark.parametrize("swap_ends", [False, True])
+def test_band_step_known_answer(tmp_path, swap_ends):
+    print("reading the least band step, 45 MHz at one vtune end and 60 at the other")
+    table = {"0": STEPPED["1"], "1": STEPPED["0"]} if swap_ends else STEPPED
+    pair_cases.write_margin_case(tmp_path, losses(False), resonances=resonances(table))
+    result, _ = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert band_step(result) == pytest.approx(45.0, abs=0.01)
+
+
+def test_band_out_of_order_reads_negative(tmp_path):
+    print("swapping bands 01 and 10, as a unit on the wrong driver would")
+    table = {end: (row[0], row[2], row[1], row[3]) for end, row in STEPPED.items()}
+    pair_cases.write_margin_case(tmp_path, losses(False), resonances=resonances(table))
+    result, _ = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert band_step(result) == pytest.approx(-70.0, abs=0.01)
+
+
 def test_no_pair_fails(tmp_path):
     print("removing the pair from the listing")
     case = losses(False)

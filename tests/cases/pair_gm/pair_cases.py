@@ -22,13 +22,15 @@ def listing_text(reverse=False, rename=None):
     return text
 
 
-def write_margin_case(folder, losses, reverse=False):
-    """Write a gm_margin run folder whose tank loss in each band and end is given, in S."""
+def write_margin_case(folder, losses, reverse=False, resonances=None):
+    """Write a gm_margin run folder whose tank loss in each band and end is given, in S,
+    and whose resonance is 2.4 GHz or as given for each band and end, in Hz."""
     (folder / "listing.txt").write_text(listing_text(reverse))
     for (band, end), loss in losses.items():
         shutil.copy(HERE / "gm.txt", folder / f"gm_{band}_{end}.txt")
         g_total = loss - PAIR_GM_S / 2
-        (folder / f"tank_{band}_{end}.txt").write_text(f"f0 2.4e9\ng_total {g_total!r}\n")
+        f0 = (resonances or {}).get((band, end), 2.4e9)
+        (folder / f"tank_{band}_{end}.txt").write_text(f"f0 {f0!r}\ng_total {g_total!r}\n")
 
 
 def expected_margins(losses):

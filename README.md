@@ -95,6 +95,7 @@ rows again in 30 mismatch samples at both slow corners:
 | Settling after a band change, ns | at most 80 | 6.6 | 20.0 | ss_n40C_1v62 sample 27 |
 | Swing kept through a band change, Vppd | at least 0.8 | 2.18 | 1.28 | ss_085C_1v62 sample 6 |
 | Least slope at both ends of each band, MHz/V | at least 20 | 32.4 | 13.8, out of reach | ss_n40C_1v62 |
+| Least drop of the resonance from one band code to the next, MHz | at least 20 | 61.1 | 59.0 | ff_n40C_1v98 |
 | Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.68 | ss_085C_1v62 sample 22 |
 | Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 5.04 (all corners) | 5.04 | ss_085C_1v62, 50 mV low |
 | Model's largest KVCO error, % | at most 10 | 2.13 | 9.31 | ss_n40C_1v62 |
@@ -110,7 +111,7 @@ off_na).
 
 Four planted faults are each caught in the same run: the tail resistor at ten
 times its length (gm_margin), the second bit-1 unit's gate on the bit-0 driver
-(overlap), a varactor bias resistor drawn to the wrong tap (LVS of
+(band_order), a varactor bias resistor drawn to the wrong tap (LVS of
 vco_core) and a successive-approximation step that keeps the wrong bit
 (band_select_bench).
 

@@ -76,6 +76,28 @@ The overlap stretch row is missed, 26.1% against 30% at ss_n40C_1v62; the phase
 noise stretch row, -118 dBc/Hz at typical, is met at -118.3. With en low the IP
 draws 5.3 nA at typical (power run, off_na).
 
+The project also holds its own bounds on bench figures, as its own rows in
+`signoff/haulo.toml`, judged in the same run at every corner and, for the
+start-up rows, again in 30 mismatch samples at both slow corners:
+
+| Own row | Bound | Typical | Worst | Where |
+|---|---|---|---|---|
+| Thin-oxide stress, V | at most 1.95 | 2.033, missed | 2.398, missed | ff_n40C_1v98 |
+| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.022 | ss_085C_1v62 sample 22 |
+| Divider tail Vds, V | at least 0.2 | 0.615 | 0.466 | ss_n40C_1v62 sample 1 |
+| Frequency within 0.1% after en, ns | at most 150 | 100.6 | 117.1 | ss_085C_1v62 sample 27 |
+| Settling after a band change, ns | at most 80 | 6.6 | 20.0 | ss_n40C_1v62 sample 27 |
+| Swing kept through a band change, Vppd | at least 0.8 | 2.18 | 1.28 | ss_085C_1v62 sample 6 |
+| Least slope at both ends of each band, MHz/V | at least 20 | 32.4 | 13.8, out of reach | ss_n40C_1v62 |
+| Least drop of the resonance from one band code to the next, MHz | at least 20 | 61.1 | 59.0 | ff_n40C_1v98 |
+| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.68 | ss_085C_1v62 sample 22 |
+| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 5.04 (all corners) | 5.04 | ss_085C_1v62, 50 mV low |
+| Model's largest KVCO error, % | at most 10 | 2.13 | 9.31 | ss_n40C_1v62 |
+| Model's largest supply-pushing error, % | at most 20 | 3.65 | 12.75 | ss_085C_1v62 |
+
+The stress row and the end-slope row are missed; the sections on device stress
+and tuning below say why, and signoff/pending lists both.
+
 ## Tuning
 
 ![Frequency against vtune](tuning.png)
