@@ -278,3 +278,15 @@ way up for bands 11 and 10 but 0.35 to 0.52 for bands 01 and 00, so no one fract
 serves all three pairs once the overlaps narrow to 26 MHz. Each pair now has its own
 split, 17, 14 and 11 of 32: no failure, and a least margin of 5.04 counts over the
 three held vtunes at the five corners' parameters (band_select runs).
+
+Bias string above the preferred poly density (open)
+---------------------------------------------------
+The var_bias string's three 1.41 um res_high_po legs (xr32, xr21, xroff) carry
+200 uA at typical and about 0.26 mA at ff_n40C_1v98 (the layout script's supply
+figure), 0.14 and 0.18 mA/um, above the kit's preferred 0.1 mA/um that the tail
+now keeps. Found in the last read of this change, after its sign-off run. The
+fix is 2.85 um legs at about twice the length, for the same taps, redrawn in the
+layout script, and then every tuning-dependent run again (tuning, model
+parameters, band selection's splits); it is not made yet. The buffer's 0.69 um
+reference resistor (about 75 uA at typical, 0.11 mA/um) is in the same state and
+goes with the buffer's drawing.
