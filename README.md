@@ -171,6 +171,10 @@ To run the script tests and then `signoff run`, whole, on each configuration in
 make test
 ```
 
+From a clean clone on 8 cores it took 2061 s (2026-12-25): 178 s of script tests,
+1640 s for the rows of `signoff/haulo.toml`, 212 s for its planted faults and
+about 40 s for `signoff/vco_core.toml`.
+
 While designing, `signoff sim signoff/haulo.toml BENCH --corner tt_027C_1v80`
 runs one bench at one corner. `make model-params` runs the model bench at the
 five corners and writes model/params, which the band-selection bench reads;
