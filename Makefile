@@ -2,30 +2,36 @@
 
 CONFIG   := signoff/haulo.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 TYPICAL  := tt_027C_1v80
 BENCHES  := tuning startup gm_margin phase_noise power model varactor_cv var_bias_levels band_unit_cq out_buf_drive
 PYTHON   ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS     ?= 4
 
-.PHONY: all test pytest signoff pending layout crossings modes hold record record-files plots model-params clean
+.PHONY: all test pytest signoff $(SIGNOFF_RUNS) pending layout crossings modes hold record record-files plots model-params clean
 
 # every bench at typical, then the table of results
 all: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 --out build/typical
 	cat build/typical/spec/table.md
 
-# script tests, then sign-off of each configuration, whole
-test: pytest signoff
+# script tests and sign-off of each configuration, whole, side by side
+# The rows of signoff/haulo.toml keep every core busy for most of the run, so the
+# script tests and the smaller configurations cost little beside them. Each job's
+# output is printed whole once it ends.
+test: pending layout
+	$(MAKE) --no-print-directory --output-sync=target -j $(words pytest $(SIGNOFF_RUNS)) pytest $(SIGNOFF_RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff: pending layout
-	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: layout
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 pending:
 	@echo "== open items (signoff/pending)"

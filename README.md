@@ -164,8 +164,8 @@ the table of results:
 make
 ```
 
-To run the script tests and then `signoff run`, whole, on each configuration in
-`signoff/` (this is what CI calls):
+To run the script tests and `signoff run`, whole, on each configuration in
+`signoff/`, side by side (this is what CI calls):
 
 ```
 make test
