@@ -290,3 +290,28 @@ layout script, and then every tuning-dependent run again (tuning, model
 parameters, band selection's splits); it is not made yet. The buffer's 0.69 um
 reference resistor (about 75 uA at typical, 0.11 mA/um) is in the same state and
 goes with the buffer's drawing.
+
+CI above 30 minutes
+-------------------
+A clean clone took 1978 s in CI, above its 30-minute aim. The rows of
+``signoff/haulo.toml`` keep all eight cores busy, so their time follows the CPU
+that their runs take, while the script tests (about 180 s) and
+``signoff/vco_core.toml`` (about 40 s) ran after them, and band selection's planted
+fault reran its fifteen sweeps four at a time on an otherwise idle machine (about
+210 s for the faults). ``make test`` now runs the script tests and every
+configuration side by side, and the band_select bench runs eight sweeps at a time.
+A 50 ps noise seed step in the tuning bench, as the startup bench has, was also
+tried and dropped: at tt_027C_1v80 it cut the run from 404 to 243 s but moved
+f_high from 2.6143 to 2.6065 GHz, f_low from 2.2533 to 2.2479 GHz and the largest
+KVCO from 142.1 to 156.8 MHz/V (tuning runs on the extracted core), because every
+seed step is a breakpoint that keeps the time step near a few picoseconds. The
+tuning bench keeps its 20 ps seed.
+
+Stock flow out of order under make -j
+-------------------------------------
+Once ``make test`` ran its jobs side by side, the band-selection flow stopped after
+its first floorplan step with "No rule to make target 2_1_floorplan.sdc": the stock
+flow inherited the calling make's job count and ran its steps out of order.
+``flow/band_select.sh`` now drops the calling make's settings before it starts the
+flow, which then gives the same figures as before (0 routing violations, 0.6109 ns
+setup and 0.1411 ns hold slack).

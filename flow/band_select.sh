@@ -20,6 +20,10 @@ for tool in make yosys openroad klayout python3; do
     command -v "$tool" >/dev/null || fail "$tool is not installed"
 done
 
+# Drop the settings of any make that called this script. Under `make -j` the stock
+# flow would inherit the job count and run its stages' steps out of order.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Start from an empty work folder, so that no earlier result is read
 rm -rf "$work"
 mkdir -p "$work"
