@@ -171,9 +171,10 @@ To run the script tests and `signoff run`, whole, on each configuration in
 make test
 ```
 
-From a clean clone on 8 cores it took 2061 s (2026-12-25): 178 s of script tests,
-1640 s for the rows of `signoff/haulo.toml`, 212 s for its planted faults and
-about 40 s for `signoff/vco_core.toml`.
+From a clean clone on 8 cores, `.ci/run` took 1389 s (2026-12-25): 1290 s for
+the rows of `signoff/haulo.toml` and 93 s for its planted faults, with the script
+tests (166 s) and `signoff/vco_core.toml` (about 45 s) running beside them. The
+rows' figures are the same as in the run that the results above come from.
 
 While designing, `signoff sim signoff/haulo.toml BENCH --corner tt_027C_1v80`
 runs one bench at one corner. `make model-params` runs the model bench at the
