@@ -300,6 +300,7 @@ that their runs take, while the script tests (about 180 s) and
 fault reran its fifteen sweeps four at a time on an otherwise idle machine (about
 210 s for the faults). ``make test`` now runs the script tests and every
 configuration side by side, and the band_select bench runs eight sweeps at a time.
+A clean clone then took 1389 s, with the faults down to 93 s.
 A 50 ps noise seed step in the tuning bench, as the startup bench has, was also
 tried and dropped: at tt_027C_1v80 it cut the run from 404 to 243 s but moved
 f_high from 2.6143 to 2.6065 GHz, f_low from 2.2533 to 2.2479 GHz and the largest
