@@ -74,7 +74,7 @@ foreach run 1 2 3
 + v(xdut.xcore.vboff) v(xdut.xcore.xbank_bias0) v(xdut.xcore.xbank_bias1)
 + v(xdut.xcore.xbank_g0) v(xdut.xcore.xbank_g1)
 + v(xdut.xcore.xbank_xu0_a) v(xdut.xcore.xbank_xu0_b)
-+ v(xdut.xbuf.bias)
++ v(xdut.xbuf.bias) v(xdut.xbuf.sinkp) v(xdut.xbuf.sinkn)
 + @r.xdut.xsupply.rvss[i] @r.xdut.xsupply.rvdd[i]
   tran 20p $stop 0 20p
 
@@ -187,17 +187,17 @@ foreach run 1 2 3
   let buffer = abs(v(tp) - v(outp))
   let a = abs(v(tn) - v(outn))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = enabled * abs(v(outp))
+  let a = enabled * abs(v(xdut.xbuf.sinkp))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = enabled * abs(v(outn))
+  let a = enabled * abs(v(xdut.xbuf.sinkn))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = enabled * abs(v(outp) - v(xdut.xbuf.bias))
+  let a = enabled * abs(v(xdut.xbuf.sinkp) - v(xdut.xbuf.bias))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = enabled * abs(v(outn) - v(xdut.xbuf.bias))
+  let a = enabled * abs(v(xdut.xbuf.sinkn) - v(xdut.xbuf.bias))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = (1 - enabled) * abs(v(outp)) - (1 - enabled) * v(vdd) - enabled * 100
+  let a = (1 - enabled) * abs(v(xdut.xbuf.sinkp)) - (1 - enabled) * v(vdd) - enabled * 100
   let excess = (excess + a + abs(excess - a)) / 2
-  let a = (1 - enabled) * abs(v(outn)) - (1 - enabled) * v(vdd) - enabled * 100
+  let a = (1 - enabled) * abs(v(xdut.xbuf.sinkn)) - (1 - enabled) * v(vdd) - enabled * 100
   let excess = (excess + a + abs(excess - a)) / 2
 
   * every class at once

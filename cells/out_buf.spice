@@ -11,14 +11,23 @@ xmfn vdd tn outn outn sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=7.25 as=5.
 
 * current sinks
 * 8 times the reference, 0.57 mA at typical, long for output resistance
-xmsp outp bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmsn outn bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmsp sinkp bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmsn sinkn bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+* drain resistors
+* The output's crest reached 1.96 V at ff_n40C_1v98, so each sink drops its own
+* current through 120 ohm above it to stay under 1.95 V. Two 5.73 um legs keep
+* 0.8 mA under 0.1 mA/um.
+xrdp1 outp sinkp vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrdp2 outp sinkp vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrdn1 outn sinkn vss sky130_fd_pr__res_high_po w=5.73 l=2
+xrdn2 outn sinkn vss sky130_fd_pr__res_high_po w=5.73 l=2
 
 * reference
 * enable switch, about 100 ohm against the 12 kohm reference
 xmen top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 75 uA at typical
-xrref top bias vss sky130_fd_pr__res_high_po w=0.69 l=24.6
+* about 75 uA at typical, 1.41 um wide for the preferred 0.1 mA/um
+xrref top bias vss sky130_fd_pr__res_high_po w=1.41 l=51.1
 * one unit of the sinks
 xmref bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bypass so that the sinks' drain swing does not move the mirror gate
