@@ -40,13 +40,13 @@ xrref vdiv bias vss sky130_fd_pr__res_high_po w=0.69 l=21.2
 xmref bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
-* Estimates: 10 fF on each output for the latch gates and route, 3 fF on each input for
-* the coupling capacitor's bottom plate, 2 fF on each gate, 6 fF on the tail with the
-* isolated p-well.
+* Estimates: 10 fF on each output for the latch gates and route, 13 fF on each input for
+* about 100 um of route from the macro's pins and the coupling capacitor's bottom plate,
+* 2 fF on each gate, 6 fF on the tail with the isolated p-well.
 cwop outp vss 10f
 cwon outn vss 10f
-cwip inp vss 3f
-cwin inn vss 3f
+cwip inp vss 13f
+cwin inn vss 13f
 cwgp gp vss 2f
 cwgn gn vss 2f
 cwtail tail vss 6f

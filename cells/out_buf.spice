@@ -27,7 +27,9 @@ xrdn2 outn sinkn vss sky130_fd_pr__res_high_po w=5.73 l=2
 * enable switch, about 100 ohm against the 12 kohm reference
 xmen top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 75 uA at typical, 1.41 um wide for the preferred 0.1 mA/um
-xrref top bias vss sky130_fd_pr__res_high_po w=1.41 l=51.1
+* Two legs in series give the former 0.69 um resistor's value with both heads counted.
+xrref1 top refmid vss sky130_fd_pr__res_high_po w=1.41 l=25.1
+xrref2 refmid bias vss sky130_fd_pr__res_high_po w=1.41 l=25.1
 * one unit of the sinks
 xmref bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bypass so that the sinks' drain swing does not move the mirror gate
@@ -42,15 +44,4 @@ xmclamp bias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 xmholdp outp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmholdn outn en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-* Estimates: 10 fF on each output for about 100 um of route to the divider and
-* 10 fF more for its isolated p-well against the deep n-well,
-* 3 fF on each tank tap, 2 fF on the short bias, reference and enable nets.
-cwtp tp vss 3f
-cwtn tn vss 3f
-cwop outp vss 20f
-cwon outn vss 20f
-cwbias bias vss 2f
-cwen en_b vss 2f
-cwtop top vss 2f
 .ends out_buf
