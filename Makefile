@@ -11,9 +11,10 @@ JOBS     ?= 4
 
 .PHONY: all test pytest signoff $(SIGNOFF_RUNS) pending layout crossings modes hold record record-files plots model-params clean
 
-# every bench at typical, then the table of results
+# every bench at typical, side by side, then the table of results
+# one single-thread run a core
 all: layout
-	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 --out build/typical
+	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 -j $$(nproc) --out build/typical
 	cat build/typical/spec/table.md
 
 # script tests and sign-off of each configuration, whole, side by side
@@ -37,10 +38,10 @@ pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-# the drawn core, its extraction and the netlist with merged fingers that the benches simulate
-layout: build/extracted/vco_core.merged.spice
+# the drawn core and buffer, their extractions and the netlists with merged fingers that the benches simulate
+layout: build/extracted/vco_core.merged.spice build/extracted/out_buf.merged.spice
 
-build/layout/vco_core.gds: layout/vco_core.py
+build/layout/vco_core.gds: layout/vco_core.py layout/primitives.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: set PYTHON_EXE or KLAYOUT_PYTHON to a Python with klayout" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/vco_core.py --out $@
 
@@ -50,8 +51,38 @@ build/extracted/vco_core.spice: build/layout/vco_core.gds $(wildcard cells/*.spi
 build/extracted/vco_core.merged.spice: build/extracted/vco_core.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $< $@
 
+build/layout/out_buf.gds: layout/out_buf.py layout/primitives.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: set PYTHON_EXE or KLAYOUT_PYTHON to a Python with klayout" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/out_buf.py --out $@
+
+build/extracted/out_buf.spice: build/layout/out_buf.gds cells/out_buf.spice
+	signoff extract layout/out_buf_extract.toml out_buf
+
+build/extracted/out_buf.merged.spice: build/extracted/out_buf.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
 # a small picture of the core for the documents
 doc/vco_core.png: build/layout/vco_core.gds layout/snapshot.py
+	$(KLAYOUT_PYTHON) layout/snapshot.py $< $@ --width 700
+
+doc/out_buf.png: build/layout/out_buf.gds layout/snapshot.py
+	$(KLAYOUT_PYTHON) layout/snapshot.py $< $@ --width 500
+
+# the macro: both leaves drawn by one script, its LEF, and its extraction with merged fingers
+# signoff/haulo_macro.toml names the merged netlist through [vars], so an empty value gives Magic's own.
+layout: build/extracted/haulo_macro.merged.spice build/layout/haulo_macro.lef
+
+build/layout/haulo_macro.gds build/layout/haulo_macro.lef &: layout/haulo_macro.py layout/vco_core.py layout/out_buf.py layout/primitives.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: set PYTHON_EXE or KLAYOUT_PYTHON to a Python with klayout" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/haulo_macro.py --out build/layout/haulo_macro.gds --lef build/layout/haulo_macro.lef
+
+build/extracted/haulo_macro.spice: build/layout/haulo_macro.gds $(wildcard cells/*.spice)
+	signoff extract signoff/haulo_macro.toml haulo_macro -D extraction= --out build/signoff/haulo_macro_extract
+
+build/extracted/haulo_macro.merged.spice: build/extracted/haulo_macro.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
+doc/haulo_macro.png: build/layout/haulo_macro.gds layout/snapshot.py
 	$(KLAYOUT_PYTHON) layout/snapshot.py $< $@ --width 700
 
 # each block's shortest bench once at the crossings of the ranges, outside CI
