@@ -1,7 +1,8 @@
 * Haulo bench fixture
 
-* level above the cells
+* levels above the cells
 .include ../cells/haulo_vco.spice
+.include ../cells/haulo_macro.spice
 
 * supplies: the divider has its own, so its current is not the IP's
 vdd vdd 0 {vdd}
@@ -24,10 +25,10 @@ cvt vtune 0 5p
 xdut tp tn outp outn vtune band0 band1 en vdd 0 haulo_vco
 xdiv outp outn vdiv 0 cml_div_load
 
-* tank noise seed: thermal current of the loss at 2.44 GHz, Rp = (2 pi f 4 nH)^2 / 6.43 ohm
-* (inductor 6.14 ohm, rails 0.29 ohm), one-sided 4kT/Rp sampled at step ts, so variance
+* tank noise seed: thermal current of the loss at 2.44 GHz, Rp = (2 pi f 4 nH)^2 / 6.62 ohm
+* (inductor 6.14 ohm, rails 0.48 ohm), one-sided 4kT/Rp sampled at step ts, so variance
 * 2kT / (Rp ts); its steps sit half a step off the pin edges, since coinciding
 * breakpoints stall the solver, and begin after the en edge, since steps into the
 * unbiased tank stalled it too
 vseed seed 0 dc 0 trrandom(2 {ts} {1.1n + ts/2} 1)
-bseed tp tn i = v(seed) * sqrt(2 * 1.380649e-23 * (temper + 273.15) / (584.7 * {ts}))
+bseed tp tn i = v(seed) * sqrt(2 * 1.380649e-23 * (temper + 273.15) / (568.2 * {ts}))

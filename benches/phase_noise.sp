@@ -130,22 +130,22 @@ foreach n 1 2 3 4 5 6
 
   * bias noise at 1 MHz on the taps and the varactor gates
   * A one-point sweep makes one plot with no integrated part, so it stays current.
-  noise v(xdut.xcore.vb1) iac lin 1 1e6 1e6
+  noise v(xdut.xmacro.xcore.vb1) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_vb1 $&sv" >> pn_{$point}.txt
-  noise v(xdut.xcore.vb2) iac lin 1 1e6 1e6
+  noise v(xdut.xmacro.xcore.vb2) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_vb2 $&sv" >> pn_{$point}.txt
-  noise v(xdut.xcore.vb3) iac lin 1 1e6 1e6
+  noise v(xdut.xmacro.xcore.vb3) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_vb3 $&sv" >> pn_{$point}.txt
-  noise v(xdut.xcore.xvar_gp1) iac lin 1 1e6 1e6
+  noise v(xdut.xmacro.xcore.xvar_gp1) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_gp1 $&sv" >> pn_{$point}.txt
-  noise v(xdut.xcore.xvar_gp2) iac lin 1 1e6 1e6
+  noise v(xdut.xmacro.xcore.xvar_gp2) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_gp2 $&sv" >> pn_{$point}.txt
-  noise v(xdut.xcore.xvar_gp3) iac lin 1 1e6 1e6
+  noise v(xdut.xmacro.xcore.xvar_gp3) iac lin 1 1e6 1e6
   let sv = onoise_spectrum
   echo "sv_gp3 $&sv" >> pn_{$point}.txt
 

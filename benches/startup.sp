@@ -17,6 +17,17 @@ rlevel level 0 1g
 .control
 set num_threads=1
 
+* prefixes of the core's and the buffer's inner nets
+* A configuration that extracts the macro flat sets core and buf in its .spiceinit,
+* since the leaves' nets are then named xcore_n and xbuf_n.
+if $?core = 0
+  set core = xdut.xmacro.xcore.
+end
+if $?buf = 0
+  set buf = xdut.xmacro.xbuf.
+end
+echo "inner nets under $core and $buf"
+
 * results over all runs
 let level = @vlevel[dc]
 set vl = $&level
@@ -68,13 +79,13 @@ foreach run 1 2 3
   * save the probed nodes after each reset, which clears the list
   * Inner nodes carry the extracted core's flat names, so the net n of block x is x_n.
   save v(tp) v(tn) v(outp) v(outn) v(vtune) v(vdd) v(en) v(xdiv.tail)
-+ v(xdut.xcore.tail) v(xdut.xcore.xtail_sw) v(xdut.xcore.xtail_en_buf)
-+ v(xdut.xcore.xvar_gp1) v(xdut.xcore.xvar_gp2) v(xdut.xcore.xvar_gp3)
-+ v(xdut.xcore.xvar_gn1) v(xdut.xcore.xvar_gn2) v(xdut.xcore.xvar_gn3)
-+ v(xdut.xcore.vboff) v(xdut.xcore.xbank_bias0) v(xdut.xcore.xbank_bias1)
-+ v(xdut.xcore.xbank_g0) v(xdut.xcore.xbank_g1)
-+ v(xdut.xcore.xbank_xu0_a) v(xdut.xcore.xbank_xu0_b)
-+ v(xdut.xbuf.bias) v(xdut.xbuf.sinkp) v(xdut.xbuf.sinkn)
++ v({$core}tail) v({$core}xtail_sw) v({$core}xtail_en_buf)
++ v({$core}xvar_gp1) v({$core}xvar_gp2) v({$core}xvar_gp3)
++ v({$core}xvar_gn1) v({$core}xvar_gn2) v({$core}xvar_gn3)
++ v({$core}vboff) v({$core}xbank_bias0) v({$core}xbank_bias1)
++ v({$core}xbank_g0) v({$core}xbank_g1)
++ v({$core}xbank_xu0_a) v({$core}xbank_xu0_b)
++ v({$buf}bias) v({$buf}sinkp) v({$buf}sinkn)
 + @r.xdut.xsupply.rvss[i] @r.xdut.xsupply.rvdd[i]
   tran 20p $stop 0 20p
 
@@ -109,58 +120,59 @@ foreach run 1 2 3
   let vo = v(outp) - v(outn)
   let half = v(vdd) / 2
 
-  * tail current: all that leaves the core's vss less what enters its vdd
+  * tail current: all that leaves the macro's vss less what enters its vdd
+  * The buffer's own current enters and leaves through both, so it cancels.
   let ivdd = @r.xdut.xsupply.rvdd[i] * 1e3
   let itail = @r.xdut.xsupply.rvss[i] * 1e3 - ivdd
 
   * pair: drain, gate and source are tp, tn and tail
-  let a = abs(v(tp) - v(xdut.xcore.tail))
-  let b = abs(v(tn) - v(xdut.xcore.tail))
+  let a = abs(v(tp) - v({$core}tail))
+  let b = abs(v(tn) - v({$core}tail))
   let pair = (a + b + abs(a - b)) / 2
   let a = abs(vd)
   let pair = (pair + a + abs(pair - a)) / 2
 
   * varactors: gate against the channel on vtune
-  let var = abs(v(xdut.xcore.xvar_gp1) - v(vtune))
-  let a = abs(v(xdut.xcore.xvar_gp2) - v(vtune))
+  let var = abs(v({$core}xvar_gp1) - v(vtune))
+  let a = abs(v({$core}xvar_gp2) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
-  let a = abs(v(xdut.xcore.xvar_gp3) - v(vtune))
+  let a = abs(v({$core}xvar_gp3) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
-  let a = abs(v(xdut.xcore.xvar_gn1) - v(vtune))
+  let a = abs(v({$core}xvar_gn1) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
-  let a = abs(v(xdut.xcore.xvar_gn2) - v(vtune))
+  let a = abs(v({$core}xvar_gn2) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
-  let a = abs(v(xdut.xcore.xvar_gn3) - v(vtune))
+  let a = abs(v({$core}xvar_gn3) - v(vtune))
   let var = (var + a + abs(var - a)) / 2
 
   * band switches
   * The gate of an on switch is vdd itself, so its gate terms count only while it is off,
   * and their excess over vdd while on is kept apart.
-  let off0 = v(xdut.xcore.xbank_g0) lt half
-  let off1 = v(xdut.xcore.xbank_g1) lt half
-  let g0 = v(xdut.xcore.xbank_g0)
-  let g1 = v(xdut.xcore.xbank_g1)
-  let a = abs(g0 - v(xdut.xcore.xbank_xu0_a))
-  let b = abs(g0 - v(xdut.xcore.xbank_xu0_b))
+  let off0 = v({$core}xbank_g0) lt half
+  let off1 = v({$core}xbank_g1) lt half
+  let g0 = v({$core}xbank_g0)
+  let g1 = v({$core}xbank_g1)
+  let a = abs(g0 - v({$core}xbank_xu0_a))
+  let b = abs(g0 - v({$core}xbank_xu0_b))
   let gate0 = (a + b + abs(a - b)) / 2
   * The two bit-1 units are in parallel, so the extraction cannot name their nodes
   * apart. Both bits always switch together here, so bit 0's nodes stand for them.
-  let a = abs(g1 - v(xdut.xcore.xbank_xu0_a))
-  let b = abs(g1 - v(xdut.xcore.xbank_xu0_b))
+  let a = abs(g1 - v({$core}xbank_xu0_a))
+  let b = abs(g1 - v({$core}xbank_xu0_b))
   let gate1 = (a + b + abs(a - b)) / 2
   let switch = off0 * gate0
   let a = off1 * gate1
   let switch = (switch + a + abs(switch - a)) / 2
-  let a = abs(v(xdut.xcore.xbank_xu0_a) - v(xdut.xcore.xbank_xu0_b))
+  let a = abs(v({$core}xbank_xu0_a) - v({$core}xbank_xu0_b))
   let switch = (switch + a + abs(switch - a)) / 2
   let excess = (1 - off0) * gate0 - (1 - off0) * v(vdd) - off0 * 100
   let a = (1 - off1) * gate1 - (1 - off1) * v(vdd) - off1 * 100
   let excess = (excess + a + abs(excess - a)) / 2
 
   * logic: bias drivers on vboff and the tail switch, terms without a vdd terminal
-  let bias0 = v(xdut.xcore.xbank_bias0)
-  let bias1 = v(xdut.xcore.xbank_bias1)
-  let boff = v(xdut.xcore.vboff)
+  let bias0 = v({$core}xbank_bias0)
+  let bias1 = v({$core}xbank_bias1)
+  let boff = v({$core}vboff)
   let logic = abs(bias0)
   let a = abs(bias1)
   let logic = (logic + a + abs(logic - a)) / 2
@@ -176,9 +188,9 @@ foreach run 1 2 3
   let logic = (logic + a + abs(logic - a)) / 2
   let a = off1 * abs(bias1 - g1)
   let logic = (logic + a + abs(logic - a)) / 2
-  let a = abs(v(xdut.xcore.xtail_sw))
+  let a = abs(v({$core}xtail_sw))
   let logic = (logic + a + abs(logic - a)) / 2
-  let a = (v(xdut.xcore.xtail_en_buf) lt half) * abs(v(xdut.xcore.xtail_en_buf) - v(xdut.xcore.xtail_sw))
+  let a = (v({$core}xtail_en_buf) lt half) * abs(v({$core}xtail_en_buf) - v({$core}xtail_sw))
   let logic = (logic + a + abs(logic - a)) / 2
 
   * buffer: follower gate to source, sink drain
@@ -187,17 +199,17 @@ foreach run 1 2 3
   let buffer = abs(v(tp) - v(outp))
   let a = abs(v(tn) - v(outn))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = enabled * abs(v(xdut.xbuf.sinkp))
+  let a = enabled * abs(v({$buf}sinkp))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = enabled * abs(v(xdut.xbuf.sinkn))
+  let a = enabled * abs(v({$buf}sinkn))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = enabled * abs(v(xdut.xbuf.sinkp) - v(xdut.xbuf.bias))
+  let a = enabled * abs(v({$buf}sinkp) - v({$buf}bias))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = enabled * abs(v(xdut.xbuf.sinkn) - v(xdut.xbuf.bias))
+  let a = enabled * abs(v({$buf}sinkn) - v({$buf}bias))
   let buffer = (buffer + a + abs(buffer - a)) / 2
-  let a = (1 - enabled) * abs(v(xdut.xbuf.sinkp)) - (1 - enabled) * v(vdd) - enabled * 100
+  let a = (1 - enabled) * abs(v({$buf}sinkp)) - (1 - enabled) * v(vdd) - enabled * 100
   let excess = (excess + a + abs(excess - a)) / 2
-  let a = (1 - enabled) * abs(v(xdut.xbuf.sinkn)) - (1 - enabled) * v(vdd) - enabled * 100
+  let a = (1 - enabled) * abs(v({$buf}sinkn)) - (1 - enabled) * v(vdd) - enabled * 100
   let excess = (excess + a + abs(excess - a)) / 2
 
   * every class at once
@@ -275,8 +287,8 @@ foreach run 1 2 3
       * steady tail current, average and RMS
       meas tran tail_avg avg itail from=$&t_steady to=$&t1
       meas tran tail_rms rms itail from=$&t_steady to=$&t1
-      meas tran core_vdd avg ivdd from=$&t_steady to=$&t1
-      echo "run $run steady tail current: $&tail_avg mA average, $&tail_rms mA RMS; core vdd $&core_vdd mA"
+      meas tran macro_vdd avg ivdd from=$&t_steady to=$&t1
+      echo "run $run steady tail current: $&tail_avg mA average, $&tail_rms mA RMS; macro vdd $&macro_vdd mA"
       if tail_avg > $tail_most
         set tail_most = $&tail_avg
       end

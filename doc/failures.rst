@@ -196,7 +196,8 @@ Segment 3's gate sits near vdd for the top-end slope, so at vtune = 0.2 V with t
 swing on top it reaches 2.03 V at typical and 2.38 V at ff_n40C_1v98 on the
 extracted core (startup runs); with the ten-leg tail and the 8.5 um band units it
 is 2.033 V and 2.398 V. At ff_n40C_1v98 the buffer's current sinks also see
-1.955 V from drain to source, 1.959 V now. Three attempts, each run and reverted
+1.955 V from drain to source, 1.959 V then (see Buffer sinks above 1.95 V).
+Three attempts, each run and reverted
 (records in runs/end_slope/):
 
 1. vb3 at 0.72 of vdd, vb1 0.40 and vb2 0.56: varactor stress 1.92 V at
@@ -279,6 +280,17 @@ serves all three pairs once the overlaps narrow to 26 MHz. Each pair now has its
 split, 17, 14 and 11 of 32: no failure, and a least margin of 5.04 counts over the
 three held vtunes at the five corners' parameters (band_select runs).
 
+Buffer sinks above 1.95 V
+-------------------------
+At ff_n40C_1v98 the buffer's current sinks saw 1.959 V from drain to source on
+the output's crest (startup, extracted core), because the follower output rides
+up to the tank's crest less one Vgs. Each sink now has two 5.73 um res_high_po
+legs of 2 um in parallel above its drain, about 92 ohm, which drop about 70 mV at
+that corner's 0.73 mA. The sinks' worst figure is 1.89 V there; at
+ss_085C_1v62 the buffered swing moved from 1.17 to 1.155 Vppd, and the sinks keep
+0.57 V of Vds at the trough (startup and out_buf_drive, schematic buffer). Legs of
+4.3 um dropped 113 mV but cost 2.2% of that swing.
+
 Bias string above the preferred poly density (open)
 ---------------------------------------------------
 The var_bias string's three 1.41 um res_high_po legs (xr32, xr21, xroff) carry
@@ -288,8 +300,9 @@ now keeps. Found in the last read of this change, after its sign-off run. The
 fix is 2.85 um legs at about twice the length, for the same taps, redrawn in the
 layout script, and then every tuning-dependent run again (tuning, model
 parameters, band selection's splits); it is not made yet. The buffer's 0.69 um
-reference resistor (about 75 uA at typical, 0.11 mA/um) is in the same state and
-goes with the buffer's drawing.
+reference resistor (about 75 uA at typical, 0.11 mA/um) was in the same state. It
+is now 1.41 um wide and 51.1 um long, the same resistance with the kit's end
+resistance counted, 0.05 mA/um.
 
 CI above 30 minutes
 -------------------

@@ -141,7 +141,7 @@ def test_missing_finger_gm_fails(tmp_path):
     print("dropping one finger's gm")
     pair_cases.write_margin_case(tmp_path, losses(False))
     lines = (CASES / "gm.txt").read_text().splitlines(keepends=True)
-    start = lines.index("m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8_lvt:\n")
+    start = lines.index("m.xdut.xmacro.xcore.x12.msky130_fd_pr__nfet_01v8_lvt:\n")
     (tmp_path / "gm_10_1.txt").write_text("".join(lines[:start] + lines[start + 3:]))
     result, margins = run(tmp_path)
     assert result.returncode != 0

@@ -210,7 +210,7 @@ def test_missing_tail_vector_fails(tmp_path):
     print("dropping a tail resistor's noise from one held point")
     pn_cases.write_all(tmp_path)
     path = tmp_path / "pn_b10_steep_hold_3.raw"
-    text = path.read_text().replace("onoise_r.xdut.xcore.x9.x0.rbody\t", "onoise_r.xdut.xcore.x9.x0.rbodyx\t")
+    text = path.read_text().replace("onoise_r.xdut.xmacro.xcore.x9.x0.rbody\t", "onoise_r.xdut.xmacro.xcore.x9.x0.rbodyx\t")
     path.write_text(text)
     assert "x9.x0.rbody" in assert_fails(tmp_path).stderr
 
@@ -246,9 +246,9 @@ def test_swapped_hold_sides_fail(tmp_path):
 def test_pair_without_tail_fails(tmp_path):
     print("listing the pair with its sources on vss and no tail")
     pn_cases.write_all(tmp_path)
-    text = pn_cases.LISTING.replace("xdut.xcore.tail xdut.vss_core xdut.xcore.x1",
-                                    "xdut.vss_core xdut.vss_core xdut.xcore.x1")
-    text = text.replace("xdut.xcore.tail tp tn xdut.vss_core", "xdut.vss_core tp tn xdut.vss_core")
+    text = pn_cases.LISTING.replace("xdut.xmacro.xcore.tail xdut.vss_macro xdut.xmacro.xcore.x1",
+                                    "xdut.vss_macro xdut.vss_macro xdut.xmacro.xcore.x1")
+    text = text.replace("xdut.xmacro.xcore.tail tp tn xdut.vss_macro", "xdut.vss_macro tp tn xdut.vss_macro")
     pn_cases.write_listing(tmp_path, text)
     assert "supply" in assert_fails(tmp_path).stderr
 

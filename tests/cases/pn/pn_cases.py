@@ -10,26 +10,26 @@ POINTS = ("b11_low", "b11_steep", "b10_steep", "b01_steep", "b00_steep", "b00_hi
 STEEP_VTUNE = 1.075
 HOLD_STEPS = 36
 WINDOWS = {"low_from": 60e-9, "low_to": 80e-9, "high_from": 110e-9, "high_to": 130e-9}
-PAIR = ("m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8_lvt", "m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8_lvt")
-TAIL = ("r.xdut.xcore.x7.x0.rhead", "r.xdut.xcore.x7.x0.rbody", "r.xdut.xcore.x9.x0.rhead",
-        "r.xdut.xcore.x9.x0.rbody", "m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8_lvt")
+PAIR = ("m.xdut.xmacro.xcore.x1.msky130_fd_pr__nfet_01v8_lvt", "m.xdut.xmacro.xcore.x2.msky130_fd_pr__nfet_01v8_lvt")
+TAIL = ("r.xdut.xmacro.xcore.x7.x0.rhead", "r.xdut.xmacro.xcore.x7.x0.rbody", "r.xdut.xmacro.xcore.x9.x0.rhead",
+        "r.xdut.xmacro.xcore.x9.x0.rbody", "m.xdut.xmacro.xcore.x4.msky130_fd_pr__nfet_01v8_lvt")
 # The pair makes 60% of the active noise and the tail 40%, so either one left out shows.
 PAIR_SHARE = 0.6
-FOLLOWER = "m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt"
+FOLLOWER = "m.xdut.xmacro.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt"
 LISTING = """\t* haulo phase_noise bench
 
-  2372 : m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8_lvt tp tn xdut.xcore.tail xdut.vss_core xdut.xcore.x1:nlowvt_model l=0.18 w=120
-  2372 : m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8_lvt xdut.xcore.tail tp tn xdut.vss_core xdut.xcore.x2:nlowvt_model l=0.18 w=120
-  1200 : r.xdut.xcore.x7.x0.rhead xdut.xcore.tail xdut.xcore.x7.x0.rb xdut.xcore.x7.x0:rhead_model
-  1200 : r.xdut.xcore.x7.x0.rbody xdut.xcore.x7.x0.rb xdut.xcore.xtail_sw xdut.xcore.x7.x0:rbody_model
-  1200 : r.xdut.xcore.x9.x0.rhead xdut.xcore.tail xdut.xcore.x9.x0.rb xdut.xcore.x9.x0:rhead_model
-  1200 : r.xdut.xcore.x9.x0.rbody xdut.xcore.x9.x0.rb xdut.xcore.xtail_sw xdut.xcore.x9.x0:rbody_model
-  2372 : m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8_lvt xdut.xcore.xtail_sw xdut.xcore.xtail_en_buf xdut.vss_core xdut.vss_core xdut.xcore.x4:nlowvt_model l=0.15 w=40
-  1200 : r.xdut.xsupply.rvss xdut.vss_core 0 0.25
+  2372 : m.xdut.xmacro.xcore.x1.msky130_fd_pr__nfet_01v8_lvt tp tn xdut.xmacro.xcore.tail xdut.vss_macro xdut.xmacro.xcore.x1:nlowvt_model l=0.18 w=120
+  2372 : m.xdut.xmacro.xcore.x2.msky130_fd_pr__nfet_01v8_lvt xdut.xmacro.xcore.tail tp tn xdut.vss_macro xdut.xmacro.xcore.x2:nlowvt_model l=0.18 w=120
+  1200 : r.xdut.xmacro.xcore.x7.x0.rhead xdut.xmacro.xcore.tail xdut.xmacro.xcore.x7.x0.rb xdut.xmacro.xcore.x7.x0:rhead_model
+  1200 : r.xdut.xmacro.xcore.x7.x0.rbody xdut.xmacro.xcore.x7.x0.rb xdut.xmacro.xcore.xtail_sw xdut.xmacro.xcore.x7.x0:rbody_model
+  1200 : r.xdut.xmacro.xcore.x9.x0.rhead xdut.xmacro.xcore.tail xdut.xmacro.xcore.x9.x0.rb xdut.xmacro.xcore.x9.x0:rhead_model
+  1200 : r.xdut.xmacro.xcore.x9.x0.rbody xdut.xmacro.xcore.x9.x0.rb xdut.xmacro.xcore.xtail_sw xdut.xmacro.xcore.x9.x0:rbody_model
+  2372 : m.xdut.xmacro.xcore.x4.msky130_fd_pr__nfet_01v8_lvt xdut.xmacro.xcore.xtail_sw xdut.xmacro.xcore.xtail_en_buf xdut.vss_macro xdut.vss_macro xdut.xmacro.xcore.x4:nlowvt_model l=0.15 w=40
+  1200 : r.xdut.xsupply.rvss xdut.vss_macro 0 0.25
   1200 : r.xdut.xind.rp xdut.xind.ip xdut.tp_ind 3.07
-  1200 : r.xdut.xcore.x5.x0.rhead xdut.xcore.xvar_gp1 xdut.xcore.x5.x0.rb xdut.xcore.x5.x0:rhead_model
-  2372 : m.xdut.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt vdd tp outp outp xdut.xbuf.xmfp:nlowvt_model l=0.15 w=40
-  2372 : m.xdut.xbuf.xmfn.msky130_fd_pr__nfet_01v8_lvt vdd tn outn outn xdut.xbuf.xmfn:nlowvt_model l=0.15 w=40
+  1200 : r.xdut.xmacro.xcore.x5.x0.rhead xdut.xmacro.xcore.xvar_gp1 xdut.xmacro.xcore.x5.x0.rb xdut.xmacro.xcore.x5.x0:rhead_model
+  2372 : m.xdut.xmacro.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt xdut.vdd_macro tp outp outp xdut.xmacro.xbuf.xmfp:nlowvt_model l=0.15 w=40
+  2372 : m.xdut.xmacro.xbuf.xmfn.msky130_fd_pr__nfet_01v8_lvt xdut.vdd_macro tn outn outn xdut.xmacro.xbuf.xmfn:nlowvt_model l=0.15 w=40
 """
 
 
