@@ -424,8 +424,7 @@ def main():
 
     # generate the devices apart from the core's, so both scripts can run at once
     drawing = Drawing(os.path.join(folder, "out_buf_devices"))
-    print("layout: generating device cells with Magic", flush=True)
-    drawing.generate([(key, generator, parameters) for key, (generator, parameters) in DEVICES.items()])
+    drawing.generate_table(DEVICES)
 
     # draw the buffer
     draw_out_buf(drawing)

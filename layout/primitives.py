@@ -79,6 +79,11 @@ class Drawing:
                 self.layout.read(os.path.join(self.folder, f"{key}.gds"))
             self.devices[key] = self.layout.cell(names[key])
 
+    def generate_table(self, devices):
+        """Make every device of a table of key: (generator, parameters)."""
+        print("layout: generating device cells with Magic", flush=True)
+        self.generate([(key, generator, parameters) for key, (generator, parameters) in devices.items()])
+
     def shapes_of(self, cell, name):
         """Return the boxes of one layer in a cell, flattened, in um."""
         boxes = []

@@ -898,8 +898,7 @@ def main():
     drawing = Drawing(os.path.join(folder, "devices"))
 
     # generate the devices
-    print("layout: generating device cells with Magic", flush=True)
-    drawing.generate([(key, generator, parameters) for key, (generator, parameters) in DEVICES.items()])
+    drawing.generate_table(DEVICES)
 
     # draw one block with its ports
     if arguments.block:
