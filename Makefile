@@ -13,9 +13,11 @@ JOBS     ?= 4
 
 # every bench at typical, side by side, then the table of results
 # one single-thread run a core
+# The table and the open items are printed even when a row is missed, and make
+# still ends with the simulation's status.
 all: layout
-	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 -j $$(nproc) --out build/typical
-	cat build/typical/spec/table.md
+	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 -j $$(nproc) --out build/typical; \
+	    status=$$?; cat build/typical/spec/table.md; echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 # script tests and sign-off of each configuration, whole, side by side
 # The rows of signoff/haulo.toml keep every core busy for most of the run, so the
