@@ -220,8 +220,11 @@ The least slope at the top of vtune was 3.97 MHz/V (band 11) at ss_n40C_1v62,
 18.2 MHz/V at ss_085C_1v62 and 18.9 MHz/V at typical on the extracted core (tuning
 runs). With the ten-leg tail and the 8.5 um band units it is 13.79 MHz/V (band 00)
 at ss_n40C_1v62, and at least 21.7 MHz/V at every other corner (tuning, signoff
-run), against the 20 MHz/V the end_slope row keeps clear of noise. It has the
-same cause as the stress entry above and the same three attempts.
+run), against the 20 MHz/V the end_slope row keeps clear of noise. With the drawn
+buffer and the macro's longer rails in the netlist it is 12.43 MHz/V (band 01) and
+12.58 MHz/V (band 00) at ss_n40C_1v62, and at least 21.07 MHz/V at every other
+corner (tuning, signoff run in CI). It has the same cause as the stress entry
+above and the same three attempts.
 
 The slope at the top of vtune comes from segment 3 alone, and that segment is
 depleted there. Its source and drain sit on vtune and its body on vss, so at
@@ -290,6 +293,14 @@ that corner's 0.73 mA. The sinks' worst figure is 1.89 V there; at
 ss_085C_1v62 the buffered swing moved from 1.17 to 1.155 Vppd, and the sinks keep
 0.57 V of Vds at the trough (startup and out_buf_drive, schematic buffer). Legs of
 4.3 um dropped 113 mV but cost 2.2% of that swing.
+
+Tank rails over the buffer
+--------------------------
+The macro's first cut carried both tank rails up over the buffer at their full
+33 um width to the inductor's feed. In the macro's extraction they added 42 fF a
+side to the tank, mostly to the sinks' bias plate, the outputs and vdd. The rails
+now run beside the buffer, 17.8 um wide, and join its inputs through one via4
+each, which adds 18.7 fF on tp and 20.5 fF on tn.
 
 Bias string above the preferred poly density (open)
 ---------------------------------------------------

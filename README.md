@@ -7,23 +7,28 @@ inductor, a fixed cap_mim_m3_1 capacitor, three AC-coupled nfet_01v8 varactor
 segments a side for fine tuning, and an equal-Q binary band bank for four coarse
 bands. A res_high_po tail sets the current, so no bias flicker noise is
 up-converted. Source followers in nfet_01v8_lvt drive the input pair of a CML
-divider. A real-number SystemVerilog model stands in for the transistors in a
+divider. The macro, haulo_macro, holds the drawn core and buffer with every port
+on a pin at its edge, and comes with a LEF, so you place it beside your
+inductor. A real-number SystemVerilog model stands in for the transistors in a
 PLL simulation, and synthesisable band-selection logic picks the band by
 counting the divided output. The datasheet (doc/datasheet.md) is the user's
 guide.
 
 ```
- vdd ──────────┬──────────────────────────────────────────────┬──────────┐
-        ind_tank (2 x 2.0 nH, Q 10)                           │          │
-               │ tank_rails (metal 5 and 4, 0.146 ohm a side) │          │
-          tp ──┴── tn                                         │          │
-   ┌───────────┼────┼─────── vco_core (drawn, extracted) ─────┼───┐   out_buf ── outp, outn
-   │ vco_pair   x    x   120 um lvt pair, ABBA over BAAB       │   │   lvt followers,
-   │ vco_varactor ├──┤ ── vtune, 3 segments a side ◄── var_bias   │   res_high_po mirror
-   │ c_fixed    ├────┤   two anti-parallel MIM halves, 0.52 pF │   │      │
-   │ band_bank  ├────┤ ── band0, band1 (drivers on vboff) ◄───┘   │      └──► cml_div_load
-   │ vco_tail   tail ─── res_high_po legs ── en switch, delayed ── vss       (testbench side)
-   └───────────────────────────────────────────────────────────────┘
+ vdd ─────┬──────────────────────────────────────────┐
+   ind_tank (2 x 2.0 nH, Q 10), outside the macro    │
+   tank_rails (0.239 ohm a side, from their squares) │
+          │                                          │
+ ┌─ haulo_macro (drawn, with LEF) ───────────────────┼───────────────────────┐
+ │    tp ─┴─ tn                                      │                       │
+ │  ┌─ vco_core (drawn) ─────────────────────────┐  ┌┴─ out_buf (drawn) ──┐  │
+ │  │ vco_pair      lvt pair, ABBA over BAAB     ├──┤ lvt followers,      ├──┼── outp, outn ──► cml_div_load
+ │  │ vco_varactor  3 segments a side, var_bias  │  │ res_high_po mirror  │  │                  (testbench side)
+ │  │ c_fixed       two anti-parallel MIM halves │  └─────────────────────┘  │
+ │  │ band_bank     band0, band1, on vboff       │                           │
+ │  │ vco_tail      res_high_po legs, en switch  │                           │
+ │  └────────────────────────────────────────────┘                           │
+ └── vtune, band0, band1, en, vdd, vss ──────────────────────────────────────┘
 ```
 
 A set band bit adds capacitance, so code 00 is the highest band and 11 the
@@ -35,30 +40,31 @@ grows.
 
 ## Results
 
-The figures below come from one `signoff run signoff/haulo.toml`, the command
-that `make test` runs, on 2026-12-25. Every bench simulates vco_core as drawn by
-`layout/vco_core.py` and extracted in the same run, with parasitic capacitance
-and its parallel fingers merged, and the supply paths' and tank rails'
-resistance counted from their squares. The inductor, the rails, the buffer and
-the bench-side divider are not drawn and keep estimated wire loads, which is why
-signoff's table labels each row "on the schematic". The model rows compare the
-model with the whole oscillator on the same netlists.
+The figures below come from one `signoff run signoff/haulo.toml`, run by
+`make test` in `.ci/run` on a clean clone, on 2026-12-26. Every bench simulates
+vco_core and out_buf as drawn by `layout/vco_core.py` and `layout/out_buf.py` and
+extracted in the same run, with parasitic capacitance and their parallel fingers
+merged, joined as in haulo_macro, with the tank rails' and supply paths'
+resistance counted from their squares. The inductor and the bench-side divider
+are models, so signoff's table labels each row "on the schematic". The macro's
+joining wires are not in these netlists (the datasheet's What was not run). The
+model rows compare the model with the whole oscillator on the same netlists.
 
 | Row | Limit | Typical, tt 1.8 V 27 C | Worst corner | Worst |
 |---|---|---|---|---|
-| Lowest frequency of the bands, GHz | at most 2.38 | 2.253 | ff_n40C_1v98 | 2.319 |
-| Highest frequency of the bands, GHz | at least 2.50 | 2.614 | ff_085C_1v98 | 2.509 |
-| Least overlap of adjacent bands, % | at least 20 | 47.2 | ss_n40C_1v62 | 26.1 |
-| Largest KVCO, MHz/V | at most 250 | 142.1 | ff_n40C_1v98 | 143.2 |
-| Least KVCO, MHz/V | at least 0 | 32.4 | ss_n40C_1v62 | 13.8 |
-| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | ss_n40C_1v62 | 73.3 |
-| Tank swing at 200 ns, Vppd | at least 0.8 | 2.06 | ss_085C_1v62 | 1.31 |
-| Buffered swing into the divider, Vppd | at least 0.5 | 1.89 | ss_085C_1v62 | 1.17 |
-| Tank swing at 200 ns, 30 mismatch samples, Vppd | at least 0.8 | not a row | ss_085C_1v62 sample 22 | 1.31 |
-| Negative-conductance margin, 30 mismatch samples | at least 2 | not a row | ss_085C_1v62 sample 22 | 2.68 |
-| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.3 | ss_085C_1v62 | -116.5 |
-| Supply power, buffer included, mW | at most 15 | 8.67 | typical only | 8.67 |
-| Model against transistors at mid vtune, worst band, % | at most 1 | 0.265 | ff_085C_1v98 | 0.271 |
+| Lowest frequency of the bands, GHz | at most 2.38 | 2.253 | ff_n40C_1v98 | 2.318 |
+| Highest frequency of the bands, GHz | at least 2.50 | 2.613 | ff_085C_1v98 | 2.507 |
+| Least overlap of adjacent bands, % | at least 20 | 46.1 | ss_n40C_1v62 | 25.3 |
+| Largest KVCO, MHz/V | at most 250 | 141.7 | ff_n40C_1v98 | 145.0 |
+| Least KVCO, MHz/V | at least 0 | 30.7 | ss_n40C_1v62 | 12.4 |
+| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | ss_n40C_1v62 | 73.7 |
+| Tank swing at 200 ns, Vppd | at least 0.8 | 2.03 | ss_085C_1v62 | 1.27 |
+| Buffered swing into the divider, Vppd | at least 0.5 | 1.73 | ss_085C_1v62 | 1.02 |
+| Tank swing at 200 ns, 30 mismatch samples, Vppd | at least 0.8 | not a row | ss_085C_1v62 sample 22 | 1.26 |
+| Negative-conductance margin, 30 mismatch samples | at least 2 | not a row | ss_085C_1v62 sample 22 | 2.62 |
+| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.2 | ss_085C_1v62 | -116.4 |
+| Supply power, buffer included, mW | at most 15 | 8.65 | typical only | 8.65 |
+| Model against transistors at mid vtune, worst band, % | at most 1 | 0.252 | ff_085C_1v98 | 0.264 |
 | Band selection bench around the model, failures | 0 | 0 | every corner's parameters, vtune at and 50 mV either side of its midpoint | 0 |
 | Band selection reset test, unknown outputs | 0 | 0 | one run | 0 |
 | Band selection routing violations | 0 | not a corner row | flow | 0 |
@@ -67,12 +73,12 @@ model with the whole oscillator on the same netlists.
 
 The corners are tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ff_n40C_1v98 and
 ff_085C_1v98 (fast devices against high res and cap). The top of band 00 is
-0.4% above 2.50 GHz at ff_085C_1v98, and the bottom of band 11 0.5% below
-2.38 GHz at the crossing of slow devices with low res and cap at 1.62 V and
--40 C (tuning runs on the extracted core; see the design failure notes, Tail legs
-narrowed the tuning range at slow corners). The overlap stretch row is missed:
-26.1% against 30%. The phase-noise stretch row, -118 dBc/Hz at typical, is met
-at -118.3.
+0.3% above 2.50 GHz at ff_085C_1v98. At the crossing of slow devices with low res
+and cap at 1.62 V and -40 C, the bottom of band 11 was 0.5% below 2.38 GHz on the
+core before the buffer was drawn (runs/crossings.md, not run again; see the
+design failure notes, Tail legs narrowed the tuning range at slow corners). The
+overlap stretch row is missed: 25.3% against 30%. The phase-noise stretch row,
+-118 dBc/Hz at typical, is met at -118.2.
 
 The phase noise is an estimate: a Leeson expression with F averaged over the
 cycle from .noise at 37 points of the swing, the tank's loss and capacitance
@@ -80,7 +86,7 @@ from .ac and the swing of a 100 ns transient, plus an FM term for the noise of
 the varactor bias resistors and the var_bias taps with the oscillator's
 large-signal KVCO, taken in each band at its steepest point and at both ends of
 vtune. The balanced-point estimate, a bound, is printed beside it: -113.7 dBc/Hz
-at typical, -113.1 at worst (ss_085C_1v62). The PLL's loop filter is left out.
+at typical, -113.0 at worst (ss_085C_1v62). The PLL's loop filter is left out.
 
 The project holds its own bounds on bench figures as its own rows in
 `signoff/haulo.toml`, judged in the same run at every corner, and the start-up
@@ -88,26 +94,27 @@ rows again in 30 mismatch samples at both slow corners:
 
 | Own row | Bound | Typical | Worst | Where |
 |---|---|---|---|---|
-| Thin-oxide stress, V | at most 1.95 | 2.033, missed | 2.398, missed | ff_n40C_1v98 |
-| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.022 | ss_085C_1v62 sample 22 |
-| Divider tail Vds, V | at least 0.2 | 0.615 | 0.466 | ss_n40C_1v62 sample 1 |
-| Frequency within 0.1% after en, ns | at most 150 | 100.6 | 117.1 | ss_085C_1v62 sample 27 |
-| Settling after a band change, ns | at most 80 | 6.6 | 20.0 | ss_n40C_1v62 sample 27 |
-| Swing kept through a band change, Vppd | at least 0.8 | 2.18 | 1.28 | ss_085C_1v62 sample 6 |
-| Least slope at both ends of each band, MHz/V | at least 20 | 32.4 | 13.8, out of reach | ss_n40C_1v62 |
+| Thin-oxide stress, V | at most 1.95 | 2.027, missed | 2.389, missed | ff_n40C_1v98 |
+| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.016 | ss_085C_1v62 sample 24 |
+| Divider tail Vds, V | at least 0.2 | 0.605 | 0.436 | ss_n40C_1v62 sample 10 |
+| Frequency within 0.1% after en, ns | at most 150 | 101.0 | 117.4 | ss_085C_1v62 sample 23 |
+| Settling after a band change, ns | at most 80 | 6.3 | 20.9 | ss_n40C_1v62 sample 18 |
+| Swing kept through a band change, Vppd | at least 0.8 | 2.15 | 1.25 | ss_085C_1v62 sample 13 |
+| Least slope at both ends of each band, MHz/V | at least 20 | 30.7 | 12.4, out of reach | ss_n40C_1v62 |
 | Least drop of the resonance from one band code to the next, MHz | at least 20 | 61.1 | 59.0 | ff_n40C_1v98 |
-| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.68 | ss_085C_1v62 sample 22 |
-| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 5.04 (all corners) | 5.04 | ss_085C_1v62, 50 mV low |
-| Model's largest KVCO error, % | at most 10 | 2.13 | 9.31 | ss_n40C_1v62 |
-| Model's largest supply-pushing error, % | at most 20 | 3.65 | 12.75 | ss_085C_1v62 |
+| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.62 | ss_085C_1v62 sample 22 |
+| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 6.59 (all corners) | 6.59 | ss_085C_1v62, 50 mV low |
+| Model's largest KVCO error, % | at most 10 | 2.49 | 9.03 | ss_n40C_1v62 |
+| Model's largest supply-pushing error, % | at most 20 | 4.06 | 15.00 | ss_085C_1v62 |
 
 The stress comes from varactor segment 3, whose gate sits near vdd to keep the
-top of vtune alive, and from the buffer's current sinks at 1.959 V at
-ff_n40C_1v98; it stays on the pending list for the amplitude-calibrated mode. The
+top of vtune alive; it stays on the pending list until its tap is limited from
+vtune. The buffer's current sinks, at 1.959 V before, reach 1.890 V at
+ff_n40C_1v98 with their drain resistors. The
 least slope at the top of vtune at slow and cold is out of reach with this
 topology: the design failure notes give the analysis, and runs/end_slope/ the
-three attempts' records. With en low the IP draws 5.3 nA at typical (power run,
-off_na).
+three attempts' records; with the drawn buffer its figure fell from 13.8 to
+12.4 MHz/V. With en low the IP draws 5.3 nA at typical (power run, off_na).
 
 Four planted faults are each caught in the same run: the tail resistor at ten
 times its length (gm_margin), the second bit-1 unit's gate on the bit-0 driver
@@ -119,22 +126,60 @@ What is not met is listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
-![vco_core layout](doc/vco_core.png)
+![haulo_macro layout](doc/haulo_macro.png)
 
-The picture is generated by `make doc/vco_core.png` (layout/snapshot.py) from the
-drawn GDS.
+The macro is 119.8 um by 309.1 um. The core fills the lower 252 um, and the
+buffer sits above it on the tank's axis, its followers mirrored about it. The
+tank rails carry tp and tn up beside the buffer on metal 5 to the inductor's feed
+on the top edge, and each rail drops one via4 onto the buffer's input. The vdd
+pin is the top of an 8.4 um metal 5 strip that also feeds the buffer's rail, and
+the vss pin is the core's 75.6 um metal 5 pin, extended to the bottom edge, with a
+12 um metal 5 strap up to the buffer. `make layout` draws the macro with
+`layout/haulo_macro.py`, writes its abstract to `build/layout/haulo_macro.lef`
+and extracts it. The picture is made by `make doc/haulo_macro.png`.
 
-The core is 119.8 um by 251.6 um. The tank stack runs down the axis between two
-metal 5 rails: c_fixed, the three varactor slices, the band units, then the pair
-as a common centroid (ABBA over BAAB) with dummies and a tap ring, and the tail's
-ten resistor legs under it in one row with a dummy at each end. The core's
-current returns to a 75.6 um by 4 um vss pin on metal 4 and 5 under the tail
-switch, and the bias string takes vdd from a pin on metal 3 to 5. var_bias and the band drivers sit beside the stack. `make layout` draws it
-into `build/layout/vco_core.gds`, extracts it, and merges its fingers. The core
-passes DRC (the kit's KLayout deck and Magic's full rules) and LVS in
-`signoff run signoff/vco_core.toml`, whose core_gm_margin row simulates the
-extracted core with the inductor's lumped model at both slow corners in 30
-samples: least 2.654, at ss_085C_1v62 sample 22.
+Pins are in um from the macro's lower left corner.
+
+| Port | Layer | x | y | Edge |
+|---|---|---|---|---|
+| tp | metal 5 | 0 to 36.8 | 305.1 to 309.1 | top |
+| tn | metal 5 | 38.8 to 75.6 | 305.1 to 309.1 | top |
+| vdd | metal 5 | 86.8 to 95.2 | 305.1 to 309.1 | top |
+| vss | metal 5 | 0 to 75.6 | 0 to 4.0 | bottom |
+| vtune | metal 3 | 81.6 to 82.0 | 0 to 1.0 | bottom |
+| en | metal 3 | 84.1 to 84.5 | 0 to 1.0 | bottom |
+| band0 | metal 3 | 118.8 to 119.8 | 146.6 to 147.0 | right |
+| band1 | metal 3 | 118.8 to 119.8 | 147.4 to 147.8 | right |
+| outp | metal 4 | 0 to 1.0 | 263.1 to 264.1 | left |
+| outn | metal 4 | 118.8 to 119.8 | 263.1 to 264.1 | right |
+
+The inductor joins the macro at the top edge: land its two ends on tp and tn,
+which lie 2 um apart either side of the tank's axis (x = 37.8 um), with straight
+metal 5 leads as wide as the pins, and take its centre tap to vdd. The rails
+inside the macro, 0.239 ohm a side, are in the simulated netlist, and your leads
+are not. The datasheet's Integration section gives the keep-out and the supply
+widths.
+
+The core (`layout/vco_core.py`, 119.8 um by 251.6 um) stacks the tank down the
+axis between two metal 5 rails: c_fixed, the three varactor slices, the band
+units, then the pair as a common centroid (ABBA over BAAB) with dummies and a tap
+ring, and the tail's ten resistor legs under it in one row with a dummy at each
+end. var_bias and the band drivers sit beside the stack. The buffer
+(`layout/out_buf.py`, 39.0 um by 53.5 um) holds the followers in two isolated
+p-wells of one deep n-well, the drain resistors under them, and the sinks and
+their mirror in one row as a common centroid (A B A B R B A B A, with a dummy at
+each end) under the bias capacitor.
+
+Each drawn block has its own configuration: `signoff/vco_core.toml` (DRC, LVS
+and core_gm_margin on the extracted core with the inductor's model, 30 samples at
+both slow corners), `signoff/out_buf.toml` (DRC, LVS and out_buf_drive on the
+extracted buffer at the five corners) and `signoff/haulo_macro.toml` (DRC, LVS,
+the LEF and macro_lo_drive_tt, the startup bench on the macro's extraction at
+typical). In `make test` from a clean clone of this
+version, all three end in SIGNOFF PASS: the least buffered swing on the drawn
+buffer is 1.183 Vppd (out_buf_drive, ss_085C_1v62), the macro gives 1.696 Vppd at
+typical (macro_lo_drive_tt), and the core's least margin is 2.586
+(core_gm_margin, ss_085C_1v62 sample 22).
 
 ## Ports
 
@@ -157,12 +202,18 @@ benches, the layout and the planted faults against the specification's limits.
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-To draw and extract the core, run every bench at the typical corner and print
-the table of results:
+To draw and extract the core, the buffer and the macro, run every bench at the
+typical corner side by side, one single-thread run a core, and print the table of
+results:
 
 ```
 make
 ```
+
+From a clean clone on 8 cores, `make` took 439 s (2026-12-26), and its typical
+figures equal those of the results above. It prints the table and the open items
+even when a row is missed, and it exits non-zero while one is: today the stress
+row, which is on the pending list.
 
 To run the script tests and `signoff run`, whole, on each configuration in
 `signoff/`, side by side (this is what CI calls):
@@ -171,10 +222,11 @@ To run the script tests and `signoff run`, whole, on each configuration in
 make test
 ```
 
-From a clean clone on 8 cores, `.ci/run` took 1389 s (2026-12-25): 1290 s for
-the rows of `signoff/haulo.toml` and 93 s for its planted faults, with the script
-tests (166 s) and `signoff/vco_core.toml` (about 45 s) running beside them. The
-rows' figures are the same as in the run that the results above come from.
+From a clean clone on 8 cores, `.ci/run` took 1511 s (2026-12-26), and the
+results above come from that run. The rows of `signoff/haulo.toml` took 1397 s
+and its planted faults 102 s, while the script tests (197 s) and
+`signoff/vco_core.toml`, `signoff/out_buf.toml` and `signoff/haulo_macro.toml`
+(about two minutes or less each) ran beside them.
 
 While designing, `signoff sim signoff/haulo.toml BENCH --corner tt_027C_1v80`
 runs one bench at one corner. `make model-params` runs the model bench at the
@@ -184,17 +236,19 @@ run it again whenever a cell or the layout changes.
 `make record` runs 200 mismatch samples of the startup bench at both slow
 corners at 1.62 V and the tuning bench at every corner and at 1.62 and 1.98 V
 at typical, and writes runs/startup_200.md, runs/startup_200.csv,
-runs/tuning_sweep.csv and runs/pushing.md. The tuning sweep and the pushing
-were made again on the present core (977 s on 8 cores); the 200 start-up
-samples (3462 s) were made before the tail's ten legs and the 8.5 um band units
-and were not run again. `make plots` draws the datasheet's plots from those
+runs/tuning_sweep.csv and runs/pushing.md. These records were not made again
+for the drawn buffer: the tuning sweep and the pushing (977 s on 8 cores) come
+from the extracted core with the buffer's schematic, and the 200 start-up
+samples (3462 s) from the core before the tail's ten legs and the 8.5 um band
+units. `make plots` draws the datasheet's plots from those
 files, and needs matplotlib. Three more records run outside CI. `make crossings`
 runs each block's shortest bench once at the crossings of the specification's
 ranges and writes runs/crossings.md (525 s on 8 cores). `make modes` ramps the supply from 0 to
 1.62 V in 1 us at both slow corners and writes runs/modes.md; the oscillator
 starts at 1.22 V (ss_n40C_1v62) and 1.29 V (ss_085C_1v62). `make hold` runs
 the band-selection bench with vtune held 80 to 110 mV either side of its
-midpoint and writes runs/band_hold.md.
+midpoint and writes runs/band_hold.md. Those three were also made before the
+buffer was drawn.
 
 ## Layout of the repository
 
@@ -202,7 +256,7 @@ midpoint and writes runs/band_hold.md.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
 | benches/ | ngspice testbenches and their common fixture |
-| layout/ | the core's klayout.db script, its extraction configuration and the snapshot script |
+| layout/ | the klayout.db scripts of the core, the buffer and the macro, their shared drawing primitives, the extraction configurations and the snapshot script |
 | scripts/ | tuning, phase-noise, pair-gm, finger-merge, model, band-selection, flow and record scripts |
 | model/ | the real-number model, its testbench and its parameters at the five corners |
 | rtl/ | the band-selection logic and its testbenches |

@@ -9,10 +9,11 @@ outputs into your CML divider. Nothing is trimmed, so every figure below is
 untrimmed.
 
 The core (cross-coupled pair, varactors with their bias string, fixed
-capacitor, band bank and tail) is drawn and extracted. The inductor is a lumped
-model of 2 x 2.0 nH with a Q of 10 at 2.44 GHz, and you place it outside the
-core. The source-follower buffer is part of the macro. Your divider's input pair
-is the buffer's load in every bench.
+capacitor, band bank and tail) and the source-follower buffer are drawn and
+extracted, and the macro, haulo_macro, joins them and brings every port to a pin
+at its edge. The inductor is a lumped model of 2 x 2.0 nH with a Q of 10 at
+2.44 GHz, and you place it outside the macro (Integration, below). Your
+divider's input pair is the buffer's load in every bench.
 
 ## Ports
 
@@ -45,35 +46,37 @@ is lowest).
 ## Results at every corner
 
 Each figure below names the run that made it and what it simulates. "Extracted"
-means vco_core as drawn by `layout/vco_core.py` and extracted (capacitance only,
-fingers merged) inside the schematic of the inductor, rails, buffer and the
-bench-side divider, which are not drawn and keep estimated wire loads. The
-sign-off tool labels these rows "on the schematic" for that reason. The
-figures come from `signoff run signoff/haulo.toml`, which `make test` makes.
+means vco_core and out_buf as drawn by `layout/vco_core.py` and
+`layout/out_buf.py` and extracted (capacitance only, fingers merged), joined as in
+haulo_macro through the tank rails' and supply paths' resistance, with the
+inductor's model and the bench-side divider, which keeps estimated wire loads.
+The sign-off tool labels these rows "on the schematic" because the inductor and
+the divider are models. The figures come from `signoff run signoff/haulo.toml`,
+which `make test` ran in `.ci/run` on a clean clone on 2026-12-26.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ss_085C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the bands, GHz | at most 2.38 | 2.2533 | 2.1767 | 2.1665 | 2.3187 | 2.1495 |
-| Highest frequency of the bands, GHz | at least 2.50 | 2.6143 | 2.5368 | 2.5214 | 2.6793 | 2.5089 |
-| Least overlap of adjacent bands, % | at least 20 | 47.2 | 26.1 | 28.9 | 57.5 | 43.4 |
-| Largest KVCO, MHz/V | at most 250 | 142.1 | 139.8 | 136.5 | 143.2 | 126.1 |
-| Least KVCO, MHz/V | at least 0 | 32.4 | 13.8 | 35.6 | 37.3 | 21.7 |
-| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | 73.3 | 72.5 | 37.2 | 64.7 |
-| Tank swing at 200 ns, Vppd | at least 0.8 | 2.06 | 1.48 | 1.31 | 2.90 | 1.89 |
-| Buffered swing into the divider, Vppd | at least 0.5 | 1.89 | 1.34 | 1.17 | 2.58 | 1.71 |
-| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.3 | -119.2 | -116.5 | -120.5 | -117.5 |
-| Model against transistors, worst band, % | at most 1 | 0.265 | 0.260 | 0.240 | 0.269 | 0.271 |
-| Supply power, buffer included, mW | at most 15 | 8.67 | | | | |
+| Lowest frequency of the bands, GHz | at most 2.38 | 2.2528 | 2.1748 | 2.1641 | 2.3184 | 2.1483 |
+| Highest frequency of the bands, GHz | at least 2.50 | 2.6134 | 2.5361 | 2.5201 | 2.6776 | 2.5071 |
+| Least overlap of adjacent bands, % | at least 20 | 46.1 | 25.3 | 27.7 | 57.3 | 42.1 |
+| Largest KVCO, MHz/V | at most 250 | 141.7 | 141.1 | 135.1 | 145.0 | 123.5 |
+| Least KVCO, MHz/V | at least 0 | 30.7 | 12.4 | 33.8 | 35.9 | 21.1 |
+| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | 73.7 | 72.9 | 37.3 | 65.0 |
+| Tank swing at 200 ns, Vppd | at least 0.8 | 2.03 | 1.45 | 1.27 | 2.87 | 1.84 |
+| Buffered swing into the divider, Vppd | at least 0.5 | 1.73 | 1.15 | 1.02 | 2.52 | 1.60 |
+| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.2 | -119.2 | -116.4 | -120.5 | -117.6 |
+| Model against transistors, worst band, % | at most 1 | 0.252 | 0.251 | 0.246 | 0.262 | 0.264 |
+| Supply power, buffer included, mW | at most 15 | 8.65 | | | | |
 
 The mismatch rows run 30 fixed-seed samples at both slow corners.
 
 | Row | Limit | ss_n40C_1v62, least of 30 | ss_085C_1v62, least of 30 |
 |---|---|---|---|
-| Tank swing at 200 ns, Vppd | at least 0.8 | 1.475 (sample 22) | 1.308 (sample 22) |
-| Negative-conductance margin, worst band | at least 2 | 3.48 (sample 22) | 2.68 (sample 22) |
+| Tank swing at 200 ns, Vppd | at least 0.8 | 1.442 (sample 22) | 1.264 (sample 22) |
+| Negative-conductance margin, worst band | at least 2 | 3.44 (sample 22) | 2.62 (sample 22) |
 
-The overlap stretch row is missed, 26.1% against 30% at ss_n40C_1v62; the phase
-noise stretch row, -118 dBc/Hz at typical, is met at -118.3. With en low the IP
+The overlap stretch row is missed, 25.3% against 30% at ss_n40C_1v62; the phase
+noise stretch row, -118 dBc/Hz at typical, is met at -118.2. With en low the IP
 draws 5.3 nA at typical (power run, off_na).
 
 The project also holds its own bounds on bench figures, as its own rows in
@@ -82,18 +85,18 @@ start-up rows, again in 30 mismatch samples at both slow corners:
 
 | Own row | Bound | Typical | Worst | Where |
 |---|---|---|---|---|
-| Thin-oxide stress, V | at most 1.95 | 2.033, missed | 2.398, missed | ff_n40C_1v98 |
-| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.022 | ss_085C_1v62 sample 22 |
-| Divider tail Vds, V | at least 0.2 | 0.615 | 0.466 | ss_n40C_1v62 sample 1 |
-| Frequency within 0.1% after en, ns | at most 150 | 100.6 | 117.1 | ss_085C_1v62 sample 27 |
-| Settling after a band change, ns | at most 80 | 6.6 | 20.0 | ss_n40C_1v62 sample 27 |
-| Swing kept through a band change, Vppd | at least 0.8 | 2.18 | 1.28 | ss_085C_1v62 sample 6 |
-| Least slope at both ends of each band, MHz/V | at least 20 | 32.4 | 13.8, out of reach | ss_n40C_1v62 |
+| Thin-oxide stress, V | at most 1.95 | 2.027, missed | 2.389, missed | ff_n40C_1v98 |
+| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.016 | ss_085C_1v62 sample 24 |
+| Divider tail Vds, V | at least 0.2 | 0.605 | 0.436 | ss_n40C_1v62 sample 10 |
+| Frequency within 0.1% after en, ns | at most 150 | 101.0 | 117.4 | ss_085C_1v62 sample 23 |
+| Settling after a band change, ns | at most 80 | 6.3 | 20.9 | ss_n40C_1v62 sample 18 |
+| Swing kept through a band change, Vppd | at least 0.8 | 2.15 | 1.25 | ss_085C_1v62 sample 13 |
+| Least slope at both ends of each band, MHz/V | at least 20 | 30.7 | 12.4, out of reach | ss_n40C_1v62 |
 | Least drop of the resonance from one band code to the next, MHz | at least 20 | 61.1 | 59.0 | ff_n40C_1v98 |
-| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.68 | ss_085C_1v62 sample 22 |
-| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 5.04 (all corners) | 5.04 | ss_085C_1v62, 50 mV low |
-| Model's largest KVCO error, % | at most 10 | 2.13 | 9.31 | ss_n40C_1v62 |
-| Model's largest supply-pushing error, % | at most 20 | 3.65 | 12.75 | ss_085C_1v62 |
+| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.62 | ss_085C_1v62 sample 22 |
+| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 6.59 (all corners) | 6.59 | ss_085C_1v62, 50 mV low |
+| Model's largest KVCO error, % | at most 10 | 2.49 | 9.03 | ss_n40C_1v62 |
+| Model's largest supply-pushing error, % | at most 20 | 4.06 | 15.00 | ss_085C_1v62 |
 
 The stress row and the end-slope row are missed; the sections on device stress
 and tuning below say why, and signoff/pending lists both.
@@ -104,52 +107,57 @@ and tuning below say why, and signoff/pending lists both.
 
 ![KVCO against vtune](kvco.png)
 
-The plots come from `make record` (runs/tuning_sweep.csv, extracted core): one
-transient a band with vtune ramped over 0.6 us, frequency read against the vtune
-pin's own voltage, each point a straight-line fit over a 50 mV window. The grey
-stripe is the 2.38 to 2.50 GHz that the union must cover. At typical the bands
-are:
+The plots come from `make record` (runs/tuning_sweep.csv, extracted core), which
+was made before the buffer was drawn and not run again: one transient a band with
+vtune ramped over 0.6 us, frequency read against the vtune pin's own voltage, each
+point a straight-line fit over a 50 mV window. The grey stripe is the 2.38 to
+2.50 GHz that the union must cover. At typical the bands are as below. The two
+frequency columns are from that record. The KVCO columns are from the tuning run
+of `signoff run signoff/haulo.toml`, with both drawn leaves extracted, which fits
+its lines over the same 50 mV windows.
 
-| Band | Frequency at 0.225 V, GHz | Frequency at 1.575 V, GHz | Least KVCO, MHz/V | Largest KVCO, MHz/V |
+| Band | Frequency at 0.225 V, GHz (record) | Frequency at 1.575 V, GHz (record) | Least KVCO, MHz/V | Largest KVCO, MHz/V |
 |---|---|---|---|---|
-| 00 | 2.4490 | 2.6124 | 60.8 | 142.1 |
-| 01 | 2.3805 | 2.5269 | 53.3 | 125.5 |
-| 10 | 2.3158 | 2.4484 | 39.9 | 120.0 |
-| 11 | 2.2543 | 2.3781 | 32.4 | 118.3 |
+| 00 | 2.4490 | 2.6124 | 61.3 | 141.7 |
+| 01 | 2.3805 | 2.5269 | 48.9 | 125.6 |
+| 10 | 2.3158 | 2.4484 | 36.3 | 116.6 |
+| 11 | 2.2543 | 2.3781 | 30.7 | 116.0 |
 
-KVCO peaks between vtune 0.45 and 1.3 V, by band and corner, and falls toward the top of the range, where
-segment 3's transition ends. At ss_n40C_1v62 band 00 falls to 13.8 MHz/V at the
-top, so your PLL's loop gain changes by about ten times across that band. Keep
-the top 0.1 V of vtune out of your lock range at slow and cold, or let the band
-selection place the target near mid vtune. The project's own row of at least
-20 MHz/V at both ends of every band is missed there and stands as out of reach
-with this topology (the design failure notes, Flat top of vtune at slow and
-cold).
+In the plots KVCO peaks between vtune 0.45 and 1.3 V, by band and corner, and
+falls toward the top of the range, where segment 3's transition ends. In the
+tuning run the least slope at ss_n40C_1v62 is 12.4 MHz/V in band 01, and band 00
+falls to 12.6 MHz/V, so your PLL's loop gain changes by about ten times across
+either band. Keep the top 0.1 V of vtune out of your lock range at slow and cold,
+or let the band selection place the target near mid vtune. The project's own row
+of at least 20 MHz/V at both ends of every band is missed there and stands as out
+of reach with this topology (the design failure notes, Flat top of vtune at slow
+and cold).
 
 ## Start-up
 
 Oscillation starts from the rising edge of en, with no initial condition, from
 the tank's thermal noise alone. The var_bias taps charge first, and the tail
 switches on about 40 ns later, so the varactor gates have settled before the
-swing grows. The tank reaches 0.8 Vppd within 76 ns at every corner and in
+swing grows. The tank reaches 0.8 Vppd within 75 ns at every corner and in
 every mismatch sample, the frequency is within 0.1% of its final value within
-118 ns, and a band change while running settles within 20 ns (startup run,
-extracted core, 30 samples at each slow corner: worst 75.0 ns at ss_n40C_1v62
-sample 5, 117.1 ns at ss_085C_1v62 sample 27 and 20.0 ns at ss_n40C_1v62 sample
-27). en low for 50 ns followed by a new edge starts again the same way. The tail
-carries 3.39 mA on average while oscillating at typical and 4.56 mA at
-ff_n40C_1v98, 0.080 mA per um of its resistor's width. On a 1 us ramp of vdd, the
-divider's supply and en from 0 to 1.62 V, the oscillator starts once vdd reaches
-1.22 V at ss_n40C_1v62 and 1.29 V at ss_085C_1v62 (runs/modes.md, `make modes`,
-extracted core).
+118 ns, and a band change while running settles within 21 ns (startup run of
+`signoff run signoff/haulo.toml`, both drawn leaves extracted, 30 samples at each
+slow corner: worst 74.98 ns at ss_n40C_1v62 sample 5, 117.4 ns at ss_085C_1v62
+sample 23 and 20.9 ns at ss_n40C_1v62 sample 18). en low for 50 ns followed by a
+new edge starts again the same way. The tail carries 3.39 mA on average while
+oscillating at typical and 4.57 mA at ff_n40C_1v98, 0.080 mA per um of its
+resistor's width. On a 1 us ramp of vdd, the divider's supply and en from 0 to
+1.62 V, the oscillator starts once vdd reaches 1.22 V at ss_n40C_1v62 and 1.29 V
+at ss_085C_1v62 (runs/modes.md, `make modes`, extracted core, made before the
+buffer was drawn).
 
 ![Start-up over 200 mismatch samples](startup.png)
 
 `make record` runs the whole startup bench in 200 mismatch samples at each slow
 corner at 1.62 V (runs/startup_200.md, extracted core). That record and its plot
-were made before the tail's ten legs and the 8.5 um band units and were not run
-again; the figures of the 30-sample rows above are the current ones. Every one
-of its 400 samples ran and held every bound of its figures:
+were made before the tail's ten legs, the 8.5 um band units and the drawn buffer
+and were not run again. The figures of the 30-sample rows above are the current
+ones. Every one of its 400 samples ran and held every bound of its figures:
 
 | Figure | ss_n40C_1v62, worst of 200 | ss_085C_1v62, worst of 200 | Bound |
 |---|---|---|---|
@@ -186,38 +194,40 @@ left out. Two estimates are printed at each point:
   pair's noise is gamma times its full small-signal gm, and the FM term with the
   small-signal KVCO. This overstates both terms.
 
-At typical (phase_noise run, extracted core), each total in dBc/Hz at 1 MHz:
+At typical (phase_noise run of `signoff run signoff/haulo.toml`, both drawn leaves
+extracted), each total in dBc/Hz at 1 MHz:
 
 | Point | f0, GHz | Swing, Vppd | QL | F, cycle / balanced | K, MHz/V, large / small | Leeson, cycle | FM, cycle | Total, cycle | Limited by | Total, balanced |
 |---|---|---|---|---|---|---|---|---|---|---|
-| band 11, vtune 0.2 V | 2.2241 | 2.06 | 6.14 | 2.27 / 7.57 | 40 / 54 | -123.9 | -130.2 | -123.0 | Leeson | -118.1 |
-| band 11, steepest (1.075 V) | 2.3310 | 2.22 | 6.21 | 2.27 / 7.94 | 116 / 161 | -124.0 | -121.0 | -119.2 | FM | -115.3 |
-| band 10, steepest (1.075 V) | 2.4015 | 2.30 | 6.33 | 2.31 / 8.29 | 117 / 176 | -123.9 | -120.9 | -119.2 | FM | -114.8 |
-| band 01, steepest (1.075 V) | 2.4785 | 2.41 | 6.47 | 2.34 / 8.68 | 123 / 193 | -123.9 | -120.4 | -118.8 | FM | -114.3 |
-| band 00, steepest (1.075 V) | 2.5637 | 2.54 | 6.64 | 2.38 / 9.14 | 135 / 213 | -124.0 | -119.6 | -118.3 | FM | -113.7 |
-| band 00, vtune 1.6 V | 2.6048 | 2.61 | 6.65 | 2.39 / 9.29 | 65 / 3 | -124.0 | -125.9 | -121.9 | Leeson | -118.1 |
+| band 11, vtune 0.2 V | 2.2227 | 2.02 | 6.05 | 2.28 / 7.48 | 39.5 / 54.1 | -123.6 | -130.3 | -122.8 | Leeson | -117.9 |
+| band 11, steepest (1.075 V) | 2.3297 | 2.18 | 6.12 | 2.28 / 7.86 | 113.5 / 160.7 | -123.7 | -121.2 | -119.2 | FM | -115.2 |
+| band 10, steepest (1.075 V) | 2.4001 | 2.26 | 6.25 | 2.32 / 8.21 | 114.4 / 175.5 | -123.7 | -121.1 | -119.2 | FM | -114.7 |
+| band 01, steepest (1.075 V) | 2.4771 | 2.37 | 6.39 | 2.36 / 8.60 | 121.9 / 192.6 | -123.7 | -120.5 | -118.8 | FM | -114.2 |
+| band 00, steepest (1.075 V) | 2.5622 | 2.51 | 6.56 | 2.39 / 9.06 | 135.6 / 212.9 | -123.8 | -119.6 | -118.2 | FM | -113.7 |
+| band 00, vtune 1.6 V | 2.6031 | 2.57 | 6.59 | 2.40 / 9.22 | 62.7 / 3.3 | -123.9 | -126.3 | -121.9 | Leeson | -118.0 |
 
 The FM term is mostly the 10 kohm varactor gate resistors' noise (about 3.5 dB
-above the taps'), and it limits wherever KVCO is steep. Over the corners the
-worst cycle-averaged estimate is -116.52 dBc/Hz at ss_085C_1v62 (band 11 at its
-steepest point) and the worst balanced-point bound -113.09 dBc/Hz at the same
-corner:
+above the taps'), and it limits wherever KVCO is steep, except in bands 10 and 01
+at ss_085C_1v62, where the Leeson term is the larger by less than 1 dB. Over the
+corners the worst cycle-averaged estimate is -116.43 dBc/Hz at ss_085C_1v62
+(band 11 at its steepest point) and the worst balanced-point bound -113.03 dBc/Hz
+at the same corner:
 
 | Corner | Cycle-averaged, dBc/Hz | At | F there | Balanced-point bound, dBc/Hz |
 |---|---|---|---|---|
-| tt_027C_1v80 | -118.28 | band 00, steepest | 2.38 | -113.74 |
-| ss_n40C_1v62 | -119.24 | band 11, steepest | 2.08 | -113.68 |
-| ss_085C_1v62 | -116.52 | band 11, steepest | 2.50 | -113.09 |
+| tt_027C_1v80 | -118.22 | band 00, steepest | 2.39 | -113.70 |
+| ss_n40C_1v62 | -119.22 | band 11, steepest | 2.09 | -113.65 |
+| ss_085C_1v62 | -116.43 | band 11, steepest | 2.52 | -113.03 |
 | ff_n40C_1v98 | -120.50 | band 00, steepest | 1.95 | -113.85 |
-| ff_085C_1v98 | -117.51 | band 00, steepest | 2.50 | -113.66 |
+| ff_085C_1v98 | -117.56 | band 00, steepest | 2.52 | -113.59 |
 
 A hand class-B figure for band 11 at vtune 0.2 V, with this run's inputs: the
-swing's peak A = 1.03 V on the tank's loss G = 2.835 mS gives Ps = A^2 G / 2 =
-1.50 mW, and f0 / (2 QL df) = 2.2241 GHz / (2 x 6.14 x 1 MHz) = 181. With the
+swing's peak A = 1.008 V on the tank's loss G = 2.877 mS gives Ps = A^2 G / 2 =
+1.46 mW, and f0 / (2 QL df) = 2.2227 GHz / (2 x 6.05 x 1 MHz) = 184. With the
 class-B pair's F near 1 + gamma (Rael and Abidi; Hajimiri and Lee), and gamma
-between 1 and 2 for short channels, the Leeson term is -124.4 to -122.6 dBc/Hz.
-The cycle-averaged estimate, -123.9 with F 2.27, lies inside that range; the
-balanced-point F of 7.57 gives -118.6, about 5 dB high, as the same arithmetic
+between 1 and 2 for short channels, the Leeson term is -124.2 to -122.4 dBc/Hz.
+The cycle-averaged estimate, -123.6 with F 2.28, lies inside that range; the
+balanced-point F of 7.48 gives -118.4, about 5 dB high, as the same arithmetic
 with that F reproduces.
 
 ## Supply pushing
@@ -242,29 +252,31 @@ static figure above. Supply noise of 25 nV/rtHz at 1 MHz alone gives
 -110 dBc/Hz there, and 1 mV of ripple at 1 MHz gives spurs at -21 dBc. Feed vdd
 from a regulator whose noise at 1 MHz stays well below 25 nV/rtHz (for example
 8 nV/rtHz, 10 dB below the limit), and keep ripple at 1 MHz below 0.1 mV for
-spurs under -40 dBc. The model follows this pushing within 12.75% (Model, below).
+spurs under -40 dBc. The model follows this pushing within 15.00% (Model, below).
 
 ## Device stress
 
 The startup bench prints the largest |Vgs|, |Vgd| and |Vds| of every thin-oxide
 device whose terminals are not vdd itself, over the steady swing (stress_v), by
 class, the worst over the bench's three runs. The kit rates these devices at
-1.95 V. At each corner (startup run, extracted core):
+1.95 V. At each corner (startup run of the CI run above, both drawn leaves extracted):
 
 | Class | tt_027C_1v80 | ss_n40C_1v62 | ss_085C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|---|
-| Pair, V | 1.35 | 1.10 | 1.04 | 1.75 | 1.27 |
-| Varactors, V | 2.03 | 1.70 | 1.68 | 2.40 | 2.20 |
-| Band switches, V | 1.46 | 1.05 | 1.16 | 1.79 | 1.52 |
-| Buffer, V | 1.70 | 1.34 | 1.33 | 1.96 | 1.88 |
-| Worst, stress_v | 2.03 | 1.70 | 1.68 | 2.40 | 2.20 |
+| Pair, V | 1.33 | 1.09 | 1.02 | 1.74 | 1.25 |
+| Varactors, V | 2.03 | 1.70 | 1.68 | 2.39 | 2.18 |
+| Band switches, V | 1.46 | 0.95 | 1.14 | 1.78 | 1.50 |
+| Logic, V | 1.13 | 0.94 | 0.98 | 1.19 | 1.20 |
+| Buffer, V | 1.64 | 1.28 | 1.27 | 1.89 | 1.79 |
+| Worst, stress_v | 2.03 | 1.70 | 1.68 | 2.39 | 2.18 |
 
 The varactor of segment 3, whose gate sits near vdd to keep the top of vtune
-alive, exceeds the rating at typical and at both fast corners, and the
-buffer's current sinks reach 1.959 V at ff_n40C_1v98. This is open (the
+alive, exceeds the rating at typical and at both fast corners. This is open (the
 project's stress row, on the pending list, with three attempts recorded in
-the design failure notes). Devices with a terminal on vdd see vdd itself, 1.98 V
-at the top of the supply range.
+the design failure notes). The buffer's current sinks reached 1.959 V at
+ff_n40C_1v98 before each got a 92 ohm drain resistor, and reach 1.89 V now
+(Buffer sinks above 1.95 V in the design failure notes). Devices with a terminal
+on vdd see vdd itself, 1.98 V at the top of the supply range.
 
 ## Model
 
@@ -275,9 +287,9 @@ PLL simulation in place of the transistors. Its frequency is
 f = 1 / (2 pi sqrt(L C)) x sqrt(1 - R^2 C / L) x (1 - (8 h3^2 + 24 h5^2) / 2),
 
 where C is the sum of the fixed capacitor, the tank's parasitic capacitance
-(pair, buffer, inductor and the extracted core's wiring), the band units on and
-off for the code, and the varactor's large-signal capacitance at vtune and the
-swing. The second factor puts the inductor's series loss R into L, and the last
+(pair, buffer, inductor and the core's and buffer's extracted wiring), the band
+units on and off for the code, and the varactor's large-signal capacitance at
+vtune and the swing. The second factor puts the inductor's series loss R into L, and the last
 is the shift from the swing's third and fifth harmonics. The swing is the
 amplitude at which the core's large-signal conductance cancels the tank's loss,
 scaled with the tail current, which follows vdd through the tail resistor.
@@ -292,7 +304,7 @@ samples make one period (8 by default).
 The model bench (`scripts/model_bench.py`, the `model` bench of
 `signoff/haulo.toml`) sets these parameters at each corner from block runs at
 that corner: one band unit on and off, each varactor segment with var_bias over
-vtune, swing and the supply, and the extracted core with the buffer, the divider
+vtune, swing and the supply, and the extracted core and buffer with the divider
 load and the inductor, driven at the model's own frequency and swing along each
 band's tuning range and, in bands 00 and 11, at 1.62, 1.8 and 1.98 V. That drive
 is read in three passes, each where the pass before left the model. The bench
@@ -303,11 +315,11 @@ of the five corners, written by `make model-params` from the same bench.
 
 | Corner | Band 00, % | Band 01, % | Band 10, % | Band 11, % | Worst, % | KVCO, worst, % | Pushing, worst, % |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | -0.196 | -0.239 | -0.265 | -0.198 | 0.265 | 2.13 | 3.65 |
-| ss_n40C_1v62 | -0.085 | -0.260 | -0.224 | -0.104 | 0.260 | 9.31 | 11.89 |
-| ss_085C_1v62 | -0.122 | -0.240 | -0.233 | -0.101 | 0.240 | 5.64 | 12.75 |
-| ff_n40C_1v98 | -0.258 | -0.258 | -0.269 | -0.241 | 0.269 | 1.58 | 3.53 |
-| ff_085C_1v98 | -0.196 | -0.271 | -0.261 | -0.168 | 0.271 | 2.60 | 8.05 |
+| tt_027C_1v80 | -0.195 | -0.237 | -0.252 | -0.196 | 0.252 | 2.49 | 4.06 |
+| ss_n40C_1v62 | -0.086 | -0.251 | -0.240 | -0.110 | 0.251 | 9.03 | 13.72 |
+| ss_085C_1v62 | -0.119 | -0.221 | -0.246 | -0.105 | 0.246 | 5.79 | 15.00 |
+| ff_n40C_1v98 | -0.250 | -0.248 | -0.262 | -0.235 | 0.262 | 1.68 | 3.41 |
+| ff_085C_1v98 | -0.190 | -0.261 | -0.264 | -0.171 | 0.264 | 3.06 | 7.58 |
 
 The band columns give the model's frequency less the transistors', at mid
 vtune, in percent of the transistors' (model_agreement, at most 1%). The KVCO
@@ -315,9 +327,9 @@ column is the largest error of the model's KVCO against the transistors' over
 seven vtune points of every band (the own row model_kvco, at most 10%), and the
 pushing column the largest error of its supply pushing from 1.62 to 1.98 V at
 vtune 0.9 V in bands 00 and 11 (model_pushing, at most 20%). All come from the
-model run, on the extracted core. The model's swing is within about 3% of the
-transistors'. Budget your loop gain with the KVCO error in mind at slow and cold,
-where it is largest.
+model run of `signoff run signoff/haulo.toml`, with both drawn leaves extracted.
+The model's swing is within about 3% of the transistors'. Budget your loop gain
+with the KVCO error in mind at slow and cold, where it is largest.
 
 ## Band selection
 
@@ -328,8 +340,10 @@ count at 32 MHz. It counts band 10 first to decide bit 1, then the band either
 side of the target to decide bit 0, and where the target lies between two bands'
 counts it keeps the one whose range is more likely to hold it. Band 00 takes a
 third count. After each band change it waits SETTLE reference cycles, 250 ns at
-32 MHz, against 18 ns of settling in the worst start-up sample and 126 ns for the
-frequency to settle after en.
+32 MHz. The frequency settles within 20.9 ns after a band change and 117.4 ns
+after en in the startup run's 30 samples at each slow corner, and within 18 ns
+and 126 ns in the 200-sample start-up record, which was made before the buffer
+was drawn.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -352,21 +366,23 @@ At mid vtune each band's frequency does not sit at the middle of its range,
 because KVCO falls toward the top of vtune, and by how much differs from pair to
 pair. So the switch between two bands lies a fixed fraction of the way from the
 lower band's count to the upper's, one fraction for each pair, placed where the
-centre of the two bands' overlap falls at the five corners' model parameters:
-0.49 to 0.62 of the way up for bands 11 and 10, 0.45 to 0.57 for 10 and 01, and
-0.35 to 0.52 for 01 and 00. The centre moves with temperature, which counts at
-one vtune cannot show, so each switch lies up to 14.6 MHz from its overlap's
-centre (at ff_085C_1v98, band_select run). A search takes at most three windows
-of counting and waiting, 1563 reference cycles or 48.84 us at 32 MHz.
+centre of the two bands' overlap fell at the five corners' model parameters made
+before the buffer was drawn: 0.49 to 0.62 of the way up for bands 11 and 10, 0.45
+to 0.57 for 10 and 01, and 0.35 to 0.52 for 01 and 00. The centre moves with
+temperature, which counts at one vtune cannot show, so each switch lies up to
+13.05 MHz from its overlap's centre (at ff_085C_1v98, band_select run). A search
+takes at most three windows of counting and waiting, 1563 reference cycles or
+48.84 us at 32 MHz.
 
 Hold vtune within 90 mV of vdd / 2 while the search runs. Over that range every
 target inside two bands' overlap gets a band that reaches it with at least one
 count, 1 MHz, to spare, at every corner's parameters. At 100 mV below the
 midpoint the least margin falls to 0.04 counts, and at 110 mV below one target
 at ss_085C_1v62 gets a band that cannot reach it; above the midpoint 110 mV still
-keeps 2.92 counts (runs/band_hold.md, `make hold`, around the model, outside CI).
-Within 50 mV either side the least margin is 5.04 counts, at ss_085C_1v62 with
-vtune 50 mV low (band_select run, the band_select_margin row).
+keeps 2.92 counts (runs/band_hold.md, `make hold`, around the model, outside CI,
+with the model parameters made before the buffer was drawn). Within 50 mV either
+side the least margin is 6.59 counts, at ss_085C_1v62 with vtune 50 mV low
+(band_select run, the band_select_margin row).
 
 The band_select bench (`scripts/band_select_bench.py`) runs the logic in Icarus
 around the model with each corner's parameters, with vtune held at vdd / 2 and
@@ -375,15 +391,16 @@ whole union on a 1 MHz grid, 20 MHz beyond both ends, and 1 MHz either side of
 every band edge, and fails wherever the chosen band's range at that corner does
 not hold the target. A reset test in Icarus fails on any unknown output after
 reset. Figures from the band_select run in `signoff run signoff/haulo.toml`,
-around the model, whose parameters come from the extracted core:
+around the model, whose parameters (model/params) come from the model bench with
+both drawn leaves extracted:
 
 | Corner | Targets inside the union | Outside it | Failures | Least margin, counts, at -50, 0 and +50 mV |
 |---|---|---|---|---|
-| tt_027C_1v80 | 365 | 41 | 0 | 25.54, 29.59, 23.59 |
-| ss_n40C_1v62 | 358 | 43 | 0 | 8.69, 12.69, 8.92 |
-| ss_085C_1v62 | 355 | 42 | 0 | 5.04, 10.04, 15.04 |
-| ff_n40C_1v98 | 363 | 43 | 0 | 35.71, 42.79, 38.22 |
-| ff_085C_1v98 | 358 | 43 | 0 | 12.95, 16.95, 22.95 |
+| tt_027C_1v80 | 359 | 43 | 0 | 26.95, 25.98, 20.98 |
+| ss_n40C_1v62 | 363 | 43 | 0 | 8.33, 12.73, 7.73 |
+| ss_085C_1v62 | 356 | 42 | 0 | 6.59, 11.18, 13.26 |
+| ff_n40C_1v98 | 360 | 43 | 0 | 35.40, 42.40, 38.27 |
+| ff_085C_1v98 | 361 | 43 | 0 | 12.42, 17.42, 22.42 |
 
 The reset test finds no unknown output. `flow/band_select.sh` takes the logic
 through the stock OpenROAD flow on sky130_fd_sc_hd (about 2,340 cells after
@@ -396,6 +413,10 @@ it compares anything.
 
 ## Layout
 
+The macro holds two drawn blocks, each with its own script and its own sign-off,
+and a short script that joins them (Integration, below, has the macro's picture
+and pins).
+
 ![vco_core layout](vco_core.png)
 
 The core is 119.8 um by 251.6 um. The tank stack runs down the axis between two
@@ -405,19 +426,100 @@ over BAAB) with dummies and a tap ring. Under the pair the tail's ten res_high_p
 legs lie in one row in a single ring, with a shorted dummy leg at each end, and the
 enable switch under them. var_bias and the band drivers sit beside the stack.
 
-| Pin | Layer | Size | Current |
-|---|---|---|---|
-| vss | metal 4 and 5, metal 3 under its lower half | 75.6 um by 4 um, along the core's bottom edge under the tail switch | the tail's 4.6 mA average at ff_n40C_1v98, sized for 6 mA |
-| vdd | metal 3 to 5 | 8.4 um by 4 um, on the bias string's rail | the bias string's 0.26 mA; the tank's current enters through the inductor |
+![out_buf layout](out_buf.png)
 
-Capacitance-only extraction drops the wires' resistance, so it is counted from
-their squares and cuts and kept in the simulated netlist: the tank rails, 0.146
-ohm a side (cells/tank_rails.spice), and the supply paths, vdd 0.13 ohm and vss
-0.25 ohm (cells/supply_rails.spice). The layout script's comments list each
-supply path with its width, current and squares. `signoff run
-signoff/vco_core.toml` checks DRC and LVS and the core's own margin
-(core_gm_margin, least 2.654 at ss_085C_1v62 sample 22 in 30 samples at each
-corner). The picture is made by `make doc/vco_core.png`.
+The buffer is 39.0 um by 53.5 um and sits above the core on the tank's axis,
+with its halves mirrored about it. From the top: the vdd rail, the two followers
+in isolated p-wells of one deep n-well (each body on its own output), the drain
+resistors, the sinks and their mirror in one row as a common centroid (A B A B R
+B A B A, A and B the two sinks and R the mirror, with a dummy at each end) under
+the bias capacitor, the reference resistor, the vss rail and the enable logic.
+The tank's inputs are metal 4 pads on the top edge, and metal 5 is left free.
+
+| Supply path | Layer | Size | Current, ff_n40C_1v98 |
+|---|---|---|---|
+| Core vss pin | metal 4 and 5, metal 3 under its lower half | 75.6 um by 4 um under the tail switch | the tail's 4.6 mA average, sized for 6 mA |
+| Core vdd pin | metal 3 to 5 | 8.4 um by 4 um on the bias string's rail | the bias string's 0.26 mA |
+| Buffer vdd rail | metal 2 and 3 | 39 um by 2 um, 485 via2 | 1.7 mA, 0.8 mA a follower |
+| Buffer vss rail | metal 1 and 2 | 31.8 um by 2 um, 594 via1 | 1.7 mA |
+| Macro vdd strip | metal 5 | 8.4 um wide, from the core's pin to the top edge | 1.94 mA |
+| Macro vss strap to the buffer | metal 5 | 12 um wide | 1.7 mA |
+
+Every supply wire and via array is held to half the kit's average-current limits
+at 90 C, and each layout script lists its paths with their widths, cuts and
+squares. Capacitance-only extraction drops the wires' resistance, so it is counted
+from their squares and cuts and kept in the simulated netlist: the tank rails,
+0.239 ohm a side from the inductor's feed to the pair (cells/tank_rails.spice),
+and the supply paths, vdd 0.61 ohm and vss 0.25 ohm (cells/supply_rails.spice).
+
+`signoff run` checks each drawn block's DRC (the kit's KLayout deck and Magic's
+full rules) and LVS in its own configuration, with one row on the block alone:
+core_gm_margin in `signoff/vco_core.toml` (least 2.586 at ss_085C_1v62 sample 22
+in 30 samples at each slow corner), out_buf_drive in `signoff/out_buf.toml`
+(least 1.183 Vppd at ss_085C_1v62) and macro_lo_drive_tt in
+`signoff/haulo_macro.toml` (1.696 Vppd at typical, with the LEF checked too),
+all from `make test` on a clean clone. The pictures are made by
+`make doc/vco_core.png doc/out_buf.png doc/haulo_macro.png`.
+
+## Integration
+
+You place haulo_macro as a hard block of 119.8 um by 309.1 um, with its abstract
+in `build/layout/haulo_macro.lef` (written by `make layout`). The LEF gives the
+size, every pin on its layer and an obstruction over the rest of the macro's
+metal, from local interconnect to metal 5, so route over the macro on no layer.
+
+![haulo_macro layout](haulo_macro.png)
+
+| Pin | Layer | Pin box, um from the lower left corner | Edge | Use |
+|---|---|---|---|---|
+| tp | metal 5 | 0 to 36.8 by 305.1 to 309.1 | top | inductor end |
+| tn | metal 5 | 38.8 to 75.6 by 305.1 to 309.1 | top | inductor end |
+| vdd | metal 5 | 86.8 to 95.2 by 305.1 to 309.1 | top | supply |
+| vss | metal 5 | 0 to 75.6 by 0 to 4.0 | bottom | ground |
+| vtune | metal 3 | 81.6 to 82.0 by 0 to 1.0 | bottom | from your loop filter |
+| en | metal 3 | 84.1 to 84.5 by 0 to 1.0 | bottom | logic |
+| band0 | metal 3 | 118.8 to 119.8 by 146.6 to 147.0 | right | logic |
+| band1 | metal 3 | 118.8 to 119.8 by 147.4 to 147.8 | right | logic |
+| outp | metal 4 | 0 to 1.0 by 263.1 to 264.1 | left | to your divider |
+| outn | metal 4 | 118.8 to 119.8 by 263.1 to 264.1 | right | to your divider |
+
+### The inductor
+
+Place the inductor above the macro, centred on the tank's axis at x = 37.8 um.
+Land its two ends on tp and tn, which lie 2 um apart either side of the axis, and
+take its centre tap to vdd. Bring the leads in straight on metal 5, as wide as the
+pins and as short as you can make them. The macro's own rails from the pins to the
+pair, 0.239 ohm a side, are in every simulated netlist, and your leads are not:
+each 0.1 ohm of lead a side adds about 3% to the tank's series loss (6.6 ohm in
+all). The inductor's model assumes a clear winding (Q of 10, 20 fF to vss at each
+end), so keep other metal, diffusion and wells at least 20 um clear of its outline
+and route nothing under it. That keep-out is a recommendation and was not
+simulated.
+
+### Supplies
+
+The tank's current enters through the inductor's centre tap, and only the bias
+string and the buffer draw from the vdd pin. Every current returns through the vss
+pin. Currents are averages while oscillating (startup bench, `signoff run signoff/haulo.toml` in `make test`, both drawn leaves extracted, run 1 of the bench, band 11 at the bottom of vtune):
+
+| Path | Typical | ff_n40C_1v98 | Pin width | Your feed, at least |
+|---|---|---|---|---|
+| Inductor centre tap (the tail) | 3.39 mA | 4.57 mA | 36.8 um a side | 1.2 um of metal 5 |
+| vdd pin (bias string and buffer) | 1.41 mA | 1.94 mA | 8.4 um | 0.4 um of metal 5 |
+| vss pin (all of them) | 4.80 mA | 6.51 mA | 75.6 um | 1.6 um of metal 5 |
+
+The widths in the last column hold your feeds to half the kit's average-current
+limit on metal 5 at 90 C (5.1 mA per um), with the tail taken at 6 mA as in the
+core's own wiring. Feeding the pins
+at their full width costs you nothing, and the supply resistance in the simulated
+netlist (cells/supply_rails.spice) counts the macro's own paths only.
+
+### Outputs
+
+outp leaves on the left edge and outn on the right, so their wires inside the
+macro differ: 31.9 fF on outp and 39.9 fF on outn in the macro's extraction
+(build/extracted/haulo_macro.spice, `make layout`). Route your divider so that
+the two loads match, for example by giving outp's lead about 8 fF more.
 
 ## What was not run
 
@@ -427,7 +529,11 @@ corner). The picture is made by `make doc/vco_core.png`.
   and its own capacitance is an estimate of 20 fF an end.
 - Extraction is capacitance only. The wires' resistance is left out except the
   tank rails and the supply paths, which are counted from their squares.
-- The buffer, the rails and the bench-side divider are not drawn; they keep
+- The haulo benches simulate the core's and the buffer's own extractions, joined
+  by the rails' and supply paths' resistance, so the macro's joining wires are
+  left out of them: they add 18.7 fF on tp, 20.5 fF on tn and 5 to 13 fF on the
+  outputs in the macro's extraction. Only macro_lo_drive_tt, at typical,
+  simulates the whole macro's extraction. The divider and the route to it keep
   estimated wire loads.
 - Supply pushing is static, from tuning curves at three supplies. No transient
   with ripple on vdd was run.
