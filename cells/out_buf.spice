@@ -16,7 +16,7 @@ xmsn sinkn bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 p
 
 * drain resistors
 * The output's crest reached 1.96 V at ff_n40C_1v98, so each sink drops its own
-* current through 120 ohm above it to stay under 1.95 V. Two 5.73 um legs keep
+* current through about 92 ohm above it to stay under 1.95 V. Two 5.73 um legs keep
 * 0.8 mA under 0.1 mA/um.
 xrdp1 outp sinkp vss sky130_fd_pr__res_high_po w=5.73 l=2
 xrdp2 outp sinkp vss sky130_fd_pr__res_high_po w=5.73 l=2
