@@ -41,6 +41,7 @@ pending:
 	@cat signoff/pending
 
 # the drawn core and buffer, their extractions and the netlists with merged fingers that the benches simulate
+# Each configuration names its merged netlist through [vars], so an empty value gives Magic's own.
 layout: build/extracted/vco_core.merged.spice build/extracted/out_buf.merged.spice
 
 build/layout/vco_core.gds: layout/vco_core.py layout/primitives.py
@@ -48,7 +49,7 @@ build/layout/vco_core.gds: layout/vco_core.py layout/primitives.py
 	$(KLAYOUT_PYTHON) layout/vco_core.py --out $@
 
 build/extracted/vco_core.spice: build/layout/vco_core.gds $(wildcard cells/*.spice)
-	signoff extract layout/extract.toml vco_core
+	signoff extract signoff/vco_core.toml vco_core -D extraction= --out build/signoff/vco_core_extract
 
 build/extracted/vco_core.merged.spice: build/extracted/vco_core.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $< $@
@@ -58,7 +59,7 @@ build/layout/out_buf.gds: layout/out_buf.py layout/primitives.py
 	$(KLAYOUT_PYTHON) layout/out_buf.py --out $@
 
 build/extracted/out_buf.spice: build/layout/out_buf.gds cells/out_buf.spice
-	signoff extract layout/out_buf_extract.toml out_buf
+	signoff extract signoff/out_buf.toml out_buf -D extraction= --out build/signoff/out_buf_extract
 
 build/extracted/out_buf.merged.spice: build/extracted/out_buf.spice scripts/merge_fingers.py
 	$(PYTHON) scripts/merge_fingers.py $< $@
@@ -71,7 +72,6 @@ doc/out_buf.png: build/layout/out_buf.gds layout/snapshot.py
 	$(KLAYOUT_PYTHON) layout/snapshot.py $< $@ --width 500
 
 # the macro: both leaves drawn by one script, its LEF, and its extraction with merged fingers
-# signoff/haulo_macro.toml names the merged netlist through [vars], so an empty value gives Magic's own.
 layout: build/extracted/haulo_macro.merged.spice build/layout/haulo_macro.lef
 
 build/layout/haulo_macro.gds build/layout/haulo_macro.lef &: layout/haulo_macro.py layout/vco_core.py layout/out_buf.py layout/primitives.py

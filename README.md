@@ -256,7 +256,7 @@ buffer was drawn.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
 | benches/ | ngspice testbenches and their common fixture |
-| layout/ | the klayout.db scripts of the core, the buffer and the macro, their shared drawing primitives, the extraction configurations and the snapshot script |
+| layout/ | the klayout.db scripts of the core, the buffer and the macro, their shared drawing primitives and the snapshot script |
 | scripts/ | tuning, phase-noise, pair-gm, finger-merge, model, band-selection, flow and record scripts |
 | model/ | the real-number model, its testbench and its parameters at the five corners |
 | rtl/ | the band-selection logic and its testbenches |
