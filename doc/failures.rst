@@ -302,6 +302,20 @@ side to the tank, mostly to the sinks' bias plate, the outputs and vdd. The rail
 now run beside the buffer, 17.8 um wide, and join its inputs through one via4
 each, which adds 18.7 fF on tp and 20.5 fF on tn.
 
+Top of band 00 lost to the macro's joining wires
+------------------------------------------------
+The haulo benches join the core's and the buffer's own extractions, so the wires
+that join them inside haulo_macro (18.7 fF on tp and 20.5 fF on tn) were in none of
+them. c_fixed had been set for 0.4% of room at the top of band 00 without those
+wires, and on the macro's extraction that top fell to 2.4975 GHz at ff_085C_1v98
+against 2.50 GHz, where the leaves gave 2.507. The tuning bench now runs on the
+macro's extraction at that corner as the own row macro_f_high_ff_hot in
+``signoff/haulo_macro.toml``. c_fixed's halves went from 11.25 to 11.15 um, 0.52 to
+0.51 pF, which gives 2.5108 GHz there and keeps the bottom of band 11 at 2.3671 GHz
+with slow devices against low res and cap at 1.62 V and -40 C (tuning runs on the
+macro's extraction). Halves of 11.10 um gave 2.5174 and 2.3714 GHz, with less room
+at the bottom.
+
 Bias string above the preferred poly density (open)
 ---------------------------------------------------
 The var_bias string's three 1.41 um res_high_po legs (xr32, xr21, xroff) carry

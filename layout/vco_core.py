@@ -50,7 +50,7 @@ PIN_HEIGHT, STRAP_WIDTH = 4.0, 4.0
 
 # device cells, each made once by Magic's generator; MOSFET w is one finger's width
 DEVICES = {
-    "fixed_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 11.25, "l": 11.25}),
+    "fixed_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 11.15, "l": 11.15}),
     "band_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 8.5, "l": 8.5}),
     "band_switch": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 5, "l": 0.15, "nf": 6}),
     "band_block": ("sky130_fd_pr__res_high_po_0p35", {"l": 30}),
