@@ -4,7 +4,8 @@ Design review findings
 The plan of this oscillator was reviewed before design work began, a second
 reading of the plan added two cases, a review of the first landed circuit added
 nine more (findings 14 to 22), and a review after the specification was built
-added six (23 to 28). This table keeps each finding with the run
+added six (23 to 28). Rows C1 and on come from checks of the assembled macro
+outside those reviews. This table keeps each finding with the run
 that answers it and that run's result. Unless a row says otherwise, figures come
 from the extracted core (vco_core drawn by ``layout/vco_core.py``, extracted and
 with its fingers merged) inside the schematic of the rest, in the ``signoff run``
@@ -300,3 +301,9 @@ of ``signoff/haulo.toml`` that ``make test`` makes, on 2026-12-25.
        band_select_margin, model_kvco and model_pushing; the goals group has
        no [[goal]] to judge. stress stays open and end_slope stands as out of
        reach (see the failures notes)
+   * - C1
+     - Joining wires inside haulo_macro left out of every haulo bench; top
+       of band 00 2.4975 GHz at ff_085C_1v98
+     - minor
+     - c_fixed halves 11.25 to 11.15 um
+     - macro_f_high_ff_hot (tuning, extracted macro): 2.5108 GHz

@@ -345,6 +345,10 @@ f_high from 2.6143 to 2.6065 GHz, f_low from 2.2533 to 2.2479 GHz and the larges
 KVCO from 142.1 to 156.8 MHz/V (tuning runs on the extracted core), because every
 seed step is a breakpoint that keeps the time step near a few picoseconds. The
 tuning bench keeps its 20 ps seed.
+With the macro's own tuning row (macro_f_high_ff_hot, one tuning run of about
+570 s on one core beside the rows of ``signoff/haulo.toml``) a clean clone took
+1930 s, above the aim again, with the rows of ``signoff/haulo.toml`` at 1787 s.
+This is not mended yet.
 
 Stock flow out of order under make -j
 -------------------------------------

@@ -52,19 +52,19 @@ model rows compare the model with the whole oscillator on the same netlists.
 
 | Row | Limit | Typical, tt 1.8 V 27 C | Worst corner | Worst |
 |---|---|---|---|---|
-| Lowest frequency of the bands, GHz | at most 2.38 | 2.253 | ff_n40C_1v98 | 2.318 |
-| Highest frequency of the bands, GHz | at least 2.50 | 2.613 | ff_085C_1v98 | 2.507 |
-| Least overlap of adjacent bands, % | at least 20 | 46.1 | ss_n40C_1v62 | 25.3 |
-| Largest KVCO, MHz/V | at most 250 | 141.7 | ff_n40C_1v98 | 145.0 |
-| Least KVCO, MHz/V | at least 0 | 30.7 | ss_n40C_1v62 | 12.4 |
-| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | ss_n40C_1v62 | 73.7 |
-| Tank swing at 200 ns, Vppd | at least 0.8 | 2.03 | ss_085C_1v62 | 1.27 |
-| Buffered swing into the divider, Vppd | at least 0.5 | 1.73 | ss_085C_1v62 | 1.02 |
-| Tank swing at 200 ns, 30 mismatch samples, Vppd | at least 0.8 | not a row | ss_085C_1v62 sample 22 | 1.26 |
-| Negative-conductance margin, 30 mismatch samples | at least 2 | not a row | ss_085C_1v62 sample 22 | 2.62 |
-| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.2 | ss_085C_1v62 | -116.4 |
-| Supply power, buffer included, mW | at most 15 | 8.65 | typical only | 8.65 |
-| Model against transistors at mid vtune, worst band, % | at most 1 | 0.252 | ff_085C_1v98 | 0.264 |
+| Lowest frequency of the bands, GHz | at most 2.38 | 2.262 | ff_n40C_1v98 | 2.326 |
+| Highest frequency of the bands, GHz | at least 2.50 | 2.626 | ff_085C_1v98 | 2.521 |
+| Least overlap of adjacent bands, % | at least 20 | 46.2 | ss_n40C_1v62 | 25.3 |
+| Largest KVCO, MHz/V | at most 250 | 145.7 | tt_027C_1v80 | 145.7 |
+| Least KVCO, MHz/V | at least 0 | 31.1 | ss_n40C_1v62 | 12.6 |
+| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | ss_n40C_1v62 | 73.6 |
+| Tank swing at 200 ns, Vppd | at least 0.8 | 2.04 | ss_085C_1v62 | 1.28 |
+| Buffered swing into the divider, Vppd | at least 0.5 | 1.74 | ss_085C_1v62 | 1.03 |
+| Tank swing at 200 ns, 30 mismatch samples, Vppd | at least 0.8 | not a row | ss_085C_1v62 sample 7 | 1.28 |
+| Negative-conductance margin, 30 mismatch samples | at least 2 | not a row | ss_085C_1v62 sample 7 | 2.64 |
+| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.1 | ss_085C_1v62 | -116.5 |
+| Supply power, buffer included, mW | at most 15 | 8.62 | typical only | 8.62 |
+| Model against transistors at mid vtune, worst band, % | at most 1 | 0.251 | ff_085C_1v98 | 0.269 |
 | Band selection bench around the model, failures | 0 | 0 | every corner's parameters, vtune at and 50 mV either side of its midpoint | 0 |
 | Band selection reset test, unknown outputs | 0 | 0 | one run | 0 |
 | Band selection routing violations | 0 | not a corner row | flow | 0 |
@@ -72,21 +72,24 @@ model rows compare the model with the whole oscillator on the same netlists.
 | Band selection hold slack, ns | at least 0 | not a corner row | fast, 5% derate | 0.141 |
 
 The corners are tt_027C_1v80, ss_n40C_1v62, ss_085C_1v62, ff_n40C_1v98 and
-ff_085C_1v98 (fast devices against high res and cap). The top of band 00 is
-0.3% above 2.50 GHz at ff_085C_1v98. At the crossing of slow devices with low res
-and cap at 1.62 V and -40 C, the bottom of band 11 was 0.5% below 2.38 GHz on the
-core before the buffer was drawn (runs/crossings.md, not run again; see the
-design failure notes, Tail legs narrowed the tuning range at slow corners). The
+ff_085C_1v98 (fast devices against high res and cap). With the wires that join
+the core to the buffer inside the macro counted, the top of band 00 at
+ff_085C_1v98 is 2.5108 GHz, 0.4% above 2.50 GHz (the own row macro_f_high_ff_hot,
+tuning bench on the macro's extraction). At the crossing of slow devices with low
+res and cap at 1.62 V and -40 C, the bottom of band 11 is 2.3671 GHz, 0.5% below
+2.38 GHz, in a tuning run on the macro's extraction made outside CI and not kept
+in runs/ (the design failure notes, Top of band 00 lost to the macro's joining
+wires). The
 overlap stretch row is missed: 25.3% against 30%. The phase-noise stretch row,
--118 dBc/Hz at typical, is met at -118.2.
+-118 dBc/Hz at typical, is met at -118.1.
 
 The phase noise is an estimate: a Leeson expression with F averaged over the
 cycle from .noise at 37 points of the swing, the tank's loss and capacitance
 from .ac and the swing of a 100 ns transient, plus an FM term for the noise of
 the varactor bias resistors and the var_bias taps with the oscillator's
 large-signal KVCO, taken in each band at its steepest point and at both ends of
-vtune. The balanced-point estimate, a bound, is printed beside it: -113.7 dBc/Hz
-at typical, -113.0 at worst (ss_085C_1v62). The PLL's loop filter is left out.
+vtune. The balanced-point estimate, a bound, is printed beside it: -113.6 dBc/Hz
+at typical, -112.9 at worst (ss_085C_1v62). The PLL's loop filter is left out.
 
 The project holds its own bounds on bench figures as its own rows in
 `signoff/haulo.toml`, judged in the same run at every corner, and the start-up
@@ -94,27 +97,27 @@ rows again in 30 mismatch samples at both slow corners:
 
 | Own row | Bound | Typical | Worst | Where |
 |---|---|---|---|---|
-| Thin-oxide stress, V | at most 1.95 | 2.027, missed | 2.389, missed | ff_n40C_1v98 |
-| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.016 | ss_085C_1v62 sample 24 |
-| Divider tail Vds, V | at least 0.2 | 0.605 | 0.436 | ss_n40C_1v62 sample 10 |
-| Frequency within 0.1% after en, ns | at most 150 | 101.0 | 117.4 | ss_085C_1v62 sample 23 |
-| Settling after a band change, ns | at most 80 | 6.3 | 20.9 | ss_n40C_1v62 sample 18 |
-| Swing kept through a band change, Vppd | at least 0.8 | 2.15 | 1.25 | ss_085C_1v62 sample 13 |
-| Least slope at both ends of each band, MHz/V | at least 20 | 30.7 | 12.4, out of reach | ss_n40C_1v62 |
-| Least drop of the resonance from one band code to the next, MHz | at least 20 | 61.1 | 59.0 | ff_n40C_1v98 |
-| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.62 | ss_085C_1v62 sample 22 |
-| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 6.59 (all corners) | 6.59 | ss_085C_1v62, 50 mV low |
-| Model's largest KVCO error, % | at most 10 | 2.49 | 9.03 | ss_n40C_1v62 |
-| Model's largest supply-pushing error, % | at most 20 | 4.06 | 15.00 | ss_085C_1v62 |
+| Thin-oxide stress, V | at most 1.95 | 2.032, missed | 2.395, missed | ff_n40C_1v98 |
+| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.021 | ss_085C_1v62 sample 8 |
+| Divider tail Vds, V | at least 0.2 | 0.603 | 0.433 | ss_n40C_1v62 sample 10 |
+| Frequency within 0.1% after en, ns | at most 150 | 101.2 | 119.7 | ss_085C_1v62 sample 9 |
+| Settling after a band change, ns | at most 80 | 6.3 | 23.4 | ss_n40C_1v62 sample 18 |
+| Swing kept through a band change, Vppd | at least 0.8 | 2.16 | 1.25 | ss_085C_1v62 sample 3 |
+| Least slope at both ends of each band, MHz/V | at least 20 | 31.1 | 12.6, out of reach | ss_n40C_1v62 |
+| Least drop of the resonance from one band code to the next, MHz | at least 20 | 61.8 | 59.6 | ff_n40C_1v98 |
+| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.64 | ss_085C_1v62 sample 7 |
+| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 4.86 (all corners) | 4.86 | ss_n40C_1v62, 50 mV high |
+| Model's largest KVCO error, % | at most 10 | 2.67 | 8.66 | ss_n40C_1v62 |
+| Model's largest supply-pushing error, % | at most 20 | 4.33 | 15.99 | ss_085C_1v62 |
 
 The stress comes from varactor segment 3, whose gate sits near vdd to keep the
 top of vtune alive; it stays on the pending list until its tap is limited from
-vtune. The buffer's current sinks, at 1.959 V before, reach 1.890 V at
+vtune. The buffer's current sinks, at 1.959 V before, reach 1.891 V at
 ff_n40C_1v98 with their drain resistors. The
 least slope at the top of vtune at slow and cold is out of reach with this
 topology: the design failure notes give the analysis, and runs/end_slope/ the
-three attempts' records; with the drawn buffer its figure fell from 13.8 to
-12.4 MHz/V. With en low the IP draws 5.3 nA at typical (power run, off_na).
+three attempts' records; it is 12.6 MHz/V there, and was 13.8 MHz/V before the
+buffer was drawn. With en low the IP draws 5.3 nA at typical (power run, off_na).
 
 Four planted faults are each caught in the same run: the tail resistor at ten
 times its length (gm_margin), the second bit-1 unit's gate on the bit-0 driver
@@ -128,7 +131,7 @@ What is not met is listed in `signoff/pending`, which CI prints.
 
 ![haulo_macro layout](doc/haulo_macro.png)
 
-The macro is 119.8 um by 309.1 um. The core fills the lower 252 um, and the
+The macro is 119.8 um by 309.0 um. The core fills the lower 251.5 um, and the
 buffer sits above it on the tank's axis, its followers mirrored about it. The
 tank rails carry tp and tn up beside the buffer on metal 5 to the inductor's feed
 on the top edge, and each rail drops one via4 onto the buffer's input. The vdd
@@ -142,16 +145,16 @@ Pins are in um from the macro's lower left corner.
 
 | Port | Layer | x | y | Edge |
 |---|---|---|---|---|
-| tp | metal 5 | 0 to 36.8 | 305.1 to 309.1 | top |
-| tn | metal 5 | 38.8 to 75.6 | 305.1 to 309.1 | top |
-| vdd | metal 5 | 86.8 to 95.2 | 305.1 to 309.1 | top |
+| tp | metal 5 | 0 to 36.8 | 305.0 to 309.0 | top |
+| tn | metal 5 | 38.8 to 75.6 | 305.0 to 309.0 | top |
+| vdd | metal 5 | 86.8 to 95.2 | 305.0 to 309.0 | top |
 | vss | metal 5 | 0 to 75.6 | 0 to 4.0 | bottom |
 | vtune | metal 3 | 81.6 to 82.0 | 0 to 1.0 | bottom |
 | en | metal 3 | 84.1 to 84.5 | 0 to 1.0 | bottom |
 | band0 | metal 3 | 118.8 to 119.8 | 146.6 to 147.0 | right |
 | band1 | metal 3 | 118.8 to 119.8 | 147.4 to 147.8 | right |
-| outp | metal 4 | 0 to 1.0 | 263.1 to 264.1 | left |
-| outn | metal 4 | 118.8 to 119.8 | 263.1 to 264.1 | right |
+| outp | metal 4 | 0 to 1.0 | 263.0 to 264.0 | left |
+| outn | metal 4 | 118.8 to 119.8 | 263.0 to 264.0 | right |
 
 The inductor joins the macro at the top edge: land its two ends on tp and tn,
 which lie 2 um apart either side of the tank's axis (x = 37.8 um), with straight
@@ -160,7 +163,7 @@ inside the macro, 0.239 ohm a side, are in the simulated netlist, and your leads
 are not. The datasheet's Integration section gives the keep-out and the supply
 widths.
 
-The core (`layout/vco_core.py`, 119.8 um by 251.6 um) stacks the tank down the
+The core (`layout/vco_core.py`, 119.8 um by 251.5 um) stacks the tank down the
 axis between two metal 5 rails: c_fixed, the three varactor slices, the band
 units, then the pair as a common centroid (ABBA over BAAB) with dummies and a tap
 ring, and the tail's ten resistor legs under it in one row with a dummy at each
@@ -174,12 +177,14 @@ Each drawn block has its own configuration: `signoff/vco_core.toml` (DRC, LVS
 and core_gm_margin on the extracted core with the inductor's model, 30 samples at
 both slow corners), `signoff/out_buf.toml` (DRC, LVS and out_buf_drive on the
 extracted buffer at the five corners) and `signoff/haulo_macro.toml` (DRC, LVS,
-the LEF and macro_lo_drive_tt, the startup bench on the macro's extraction at
-typical). In `make test` from a clean clone of this
-version, all three end in SIGNOFF PASS: the least buffered swing on the drawn
-buffer is 1.183 Vppd (out_buf_drive, ss_085C_1v62), the macro gives 1.696 Vppd at
-typical (macro_lo_drive_tt), and the core's least margin is 2.586
-(core_gm_margin, ss_085C_1v62 sample 22).
+the LEF, macro_lo_drive_tt, the startup bench on the macro's extraction at
+typical, and the own row macro_f_high_ff_hot, the tuning bench's top of band 00
+on the macro's extraction at ff_085C_1v98, at least 2.50 GHz). In `make test`
+from a clean clone of this version, all three end in SIGNOFF PASS: the least
+buffered swing on the drawn buffer is 1.183 Vppd (out_buf_drive, ss_085C_1v62), the
+macro gives 1.706 Vppd at typical (macro_lo_drive_tt) and 2.5108 GHz at the top of
+band 00 (macro_f_high_ff_hot), and the core's least margin is 2.604
+(core_gm_margin, ss_085C_1v62 sample 7).
 
 ## Ports
 
@@ -210,7 +215,7 @@ results:
 make
 ```
 
-From a clean clone on 8 cores, `make` took 439 s (2026-12-26), and its typical
+From a clean clone on 8 cores, `make` took 520 s (2026-12-26), and its typical
 figures equal those of the results above. It prints the table and the open items
 even when a row is missed, and it exits non-zero while one is: today the stress
 row, which is on the pending list.
@@ -222,11 +227,12 @@ To run the script tests and `signoff run`, whole, on each configuration in
 make test
 ```
 
-From a clean clone on 8 cores, `.ci/run` took 1511 s (2026-12-26), and the
-results above come from that run. The rows of `signoff/haulo.toml` took 1397 s
-and its planted faults 102 s, while the script tests (197 s) and
-`signoff/vco_core.toml`, `signoff/out_buf.toml` and `signoff/haulo_macro.toml`
-(about two minutes or less each) ran beside them.
+From a clean clone on 8 cores, `.ci/run` took 1930 s (2026-12-26), above its
+30-minute aim, and the results above come from that run. The rows of
+`signoff/haulo.toml` took 1787 s and its planted faults 128 s. Beside them ran
+the script tests (365 s), the rows of `signoff/haulo_macro.toml` (703 s, most of
+it the tuning bench on the macro's extraction) and `signoff/vco_core.toml` and
+`signoff/out_buf.toml` (about a minute each).
 
 While designing, `signoff sim signoff/haulo.toml BENCH --corner tt_027C_1v80`
 runs one bench at one corner. `make model-params` runs the model bench at the

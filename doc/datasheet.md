@@ -56,27 +56,36 @@ which `make test` ran in `.ci/run` on a clean clone on 2026-12-26.
 
 | Row | Limit | tt_027C_1v80 | ss_n40C_1v62 | ss_085C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the bands, GHz | at most 2.38 | 2.2528 | 2.1748 | 2.1641 | 2.3184 | 2.1483 |
-| Highest frequency of the bands, GHz | at least 2.50 | 2.6134 | 2.5361 | 2.5201 | 2.6776 | 2.5071 |
-| Least overlap of adjacent bands, % | at least 20 | 46.1 | 25.3 | 27.7 | 57.3 | 42.1 |
-| Largest KVCO, MHz/V | at most 250 | 141.7 | 141.1 | 135.1 | 145.0 | 123.5 |
-| Least KVCO, MHz/V | at least 0 | 30.7 | 12.4 | 33.8 | 35.9 | 21.1 |
-| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | 73.7 | 72.9 | 37.3 | 65.0 |
-| Tank swing at 200 ns, Vppd | at least 0.8 | 2.03 | 1.45 | 1.27 | 2.87 | 1.84 |
-| Buffered swing into the divider, Vppd | at least 0.5 | 1.73 | 1.15 | 1.02 | 2.52 | 1.60 |
-| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.2 | -119.2 | -116.4 | -120.5 | -117.6 |
-| Model against transistors, worst band, % | at most 1 | 0.252 | 0.251 | 0.246 | 0.262 | 0.264 |
-| Supply power, buffer included, mW | at most 15 | 8.65 | | | | |
+| Lowest frequency of the bands, GHz | at most 2.38 | 2.2617 | 2.1849 | 2.1740 | 2.3264 | 2.1572 |
+| Highest frequency of the bands, GHz | at least 2.50 | 2.6264 | 2.5514 | 2.5350 | 2.6888 | 2.5207 |
+| Least overlap of adjacent bands, % | at least 20 | 46.2 | 25.3 | 27.5 | 57.5 | 42.1 |
+| Largest KVCO, MHz/V | at most 250 | 145.7 | 145.2 | 138.5 | 145.5 | 124.0 |
+| Least KVCO, MHz/V | at least 0 | 31.1 | 12.6 | 34.4 | 36.8 | 20.8 |
+| Start-up to 0.8 Vppd, ns | at most 200 | 51.9 | 73.6 | 72.7 | 37.3 | 64.8 |
+| Tank swing at 200 ns, Vppd | at least 0.8 | 2.04 | 1.46 | 1.28 | 2.88 | 1.85 |
+| Buffered swing into the divider, Vppd | at least 0.5 | 1.74 | 1.16 | 1.03 | 2.52 | 1.61 |
+| Phase noise at 1 MHz, cycle-averaged estimate, dBc/Hz | at most -110 | -118.1 | -119.3 | -116.5 | -120.4 | -117.5 |
+| Model against transistors, worst band, % | at most 1 | 0.251 | 0.247 | 0.244 | 0.261 | 0.269 |
+| Supply power, buffer included, mW | at most 15 | 8.62 | | | | |
+
+These rows leave out the wires that join the core to the buffer inside the
+macro (What was not run). The top of band 00 is held again on the macro's own
+extraction, with those wires, at ff_085C_1v98, where it is lowest: 2.5108 GHz,
+against at least 2.50 GHz (the own row macro_f_high_ff_hot, tuning run of
+`signoff run signoff/haulo_macro.toml` in the same `make test`). With slow devices
+against low res and cap at 1.62 V and -40 C, a crossing of the ranges outside the
+corners, the bottom of band 11 is 2.3671 GHz on the macro's extraction, against
+at most 2.38 GHz (a tuning run made outside CI, not kept in runs/).
 
 The mismatch rows run 30 fixed-seed samples at both slow corners.
 
 | Row | Limit | ss_n40C_1v62, least of 30 | ss_085C_1v62, least of 30 |
 |---|---|---|---|
-| Tank swing at 200 ns, Vppd | at least 0.8 | 1.442 (sample 22) | 1.264 (sample 22) |
-| Negative-conductance margin, worst band | at least 2 | 3.44 (sample 22) | 2.62 (sample 22) |
+| Tank swing at 200 ns, Vppd | at least 0.8 | 1.456 (sample 17) | 1.276 (sample 7) |
+| Negative-conductance margin, worst band | at least 2 | 3.47 (sample 18) | 2.64 (sample 7) |
 
 The overlap stretch row is missed, 25.3% against 30% at ss_n40C_1v62; the phase
-noise stretch row, -118 dBc/Hz at typical, is met at -118.2. With en low the IP
+noise stretch row, -118 dBc/Hz at typical, is met at -118.1. With en low the IP
 draws 5.3 nA at typical (power run, off_na).
 
 The project also holds its own bounds on bench figures, as its own rows in
@@ -85,18 +94,18 @@ start-up rows, again in 30 mismatch samples at both slow corners:
 
 | Own row | Bound | Typical | Worst | Where |
 |---|---|---|---|---|
-| Thin-oxide stress, V | at most 1.95 | 2.027, missed | 2.389, missed | ff_n40C_1v98 |
-| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.016 | ss_085C_1v62 sample 24 |
-| Divider tail Vds, V | at least 0.2 | 0.605 | 0.436 | ss_n40C_1v62 sample 10 |
-| Frequency within 0.1% after en, ns | at most 150 | 101.0 | 117.4 | ss_085C_1v62 sample 23 |
-| Settling after a band change, ns | at most 80 | 6.3 | 20.9 | ss_n40C_1v62 sample 18 |
-| Swing kept through a band change, Vppd | at least 0.8 | 2.15 | 1.25 | ss_085C_1v62 sample 13 |
-| Least slope at both ends of each band, MHz/V | at least 20 | 30.7 | 12.4, out of reach | ss_n40C_1v62 |
-| Least drop of the resonance from one band code to the next, MHz | at least 20 | 61.1 | 59.0 | ff_n40C_1v98 |
-| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.62 | ss_085C_1v62 sample 22 |
-| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 6.59 (all corners) | 6.59 | ss_085C_1v62, 50 mV low |
-| Model's largest KVCO error, % | at most 10 | 2.49 | 9.03 | ss_n40C_1v62 |
-| Model's largest supply-pushing error, % | at most 20 | 4.06 | 15.00 | ss_085C_1v62 |
+| Thin-oxide stress, V | at most 1.95 | 2.032, missed | 2.395, missed | ff_n40C_1v98 |
+| Steady stress less start-up stress, V | at least 0 | 0.054 | 0.021 | ss_085C_1v62 sample 8 |
+| Divider tail Vds, V | at least 0.2 | 0.603 | 0.433 | ss_n40C_1v62 sample 10 |
+| Frequency within 0.1% after en, ns | at most 150 | 101.2 | 119.7 | ss_085C_1v62 sample 9 |
+| Settling after a band change, ns | at most 80 | 6.3 | 23.4 | ss_n40C_1v62 sample 18 |
+| Swing kept through a band change, Vppd | at least 0.8 | 2.16 | 1.25 | ss_085C_1v62 sample 3 |
+| Least slope at both ends of each band, MHz/V | at least 20 | 31.1 | 12.6, out of reach | ss_n40C_1v62 |
+| Least drop of the resonance from one band code to the next, MHz | at least 20 | 61.8 | 59.6 | ff_n40C_1v98 |
+| Negative-conductance margin, 30 samples | at least 2.4 | not run | 2.64 | ss_085C_1v62 sample 7 |
+| Band selection's least margin, vtune 50 mV either side, counts | at least 1 | 4.86 (all corners) | 4.86 | ss_n40C_1v62, 50 mV high |
+| Model's largest KVCO error, % | at most 10 | 2.67 | 8.66 | ss_n40C_1v62 |
+| Model's largest supply-pushing error, % | at most 20 | 4.33 | 15.99 | ss_085C_1v62 |
 
 The stress row and the end-slope row are missed; the sections on device stress
 and tuning below say why, and signoff/pending lists both.
@@ -118,15 +127,15 @@ its lines over the same 50 mV windows.
 
 | Band | Frequency at 0.225 V, GHz (record) | Frequency at 1.575 V, GHz (record) | Least KVCO, MHz/V | Largest KVCO, MHz/V |
 |---|---|---|---|---|
-| 00 | 2.4490 | 2.6124 | 61.3 | 141.7 |
-| 01 | 2.3805 | 2.5269 | 48.9 | 125.6 |
-| 10 | 2.3158 | 2.4484 | 36.3 | 116.6 |
-| 11 | 2.2543 | 2.3781 | 30.7 | 116.0 |
+| 00 | 2.4490 | 2.6124 | 61.5 | 145.7 |
+| 01 | 2.3805 | 2.5269 | 51.4 | 128.7 |
+| 10 | 2.3158 | 2.4484 | 37.4 | 116.0 |
+| 11 | 2.2543 | 2.3781 | 31.1 | 115.0 |
 
 In the plots KVCO peaks between vtune 0.45 and 1.3 V, by band and corner, and
 falls toward the top of the range, where segment 3's transition ends. In the
-tuning run the least slope at ss_n40C_1v62 is 12.4 MHz/V in band 01, and band 00
-falls to 12.6 MHz/V, so your PLL's loop gain changes by about ten times across
+tuning run the least slope at ss_n40C_1v62 is 12.6 MHz/V, in band 01 and in
+band 00 alike, so your PLL's loop gain changes by about ten times across
 either band. Keep the top 0.1 V of vtune out of your lock range at slow and cold,
 or let the band selection place the target near mid vtune. The project's own row
 of at least 20 MHz/V at both ends of every band is missed there and stands as out
@@ -140,12 +149,12 @@ the tank's thermal noise alone. The var_bias taps charge first, and the tail
 switches on about 40 ns later, so the varactor gates have settled before the
 swing grows. The tank reaches 0.8 Vppd within 75 ns at every corner and in
 every mismatch sample, the frequency is within 0.1% of its final value within
-118 ns, and a band change while running settles within 21 ns (startup run of
+120 ns, and a band change while running settles within 24 ns (startup run of
 `signoff run signoff/haulo.toml`, both drawn leaves extracted, 30 samples at each
-slow corner: worst 74.98 ns at ss_n40C_1v62 sample 5, 117.4 ns at ss_085C_1v62
-sample 23 and 20.9 ns at ss_n40C_1v62 sample 18). en low for 50 ns followed by a
+slow corner: worst 74.75 ns at ss_n40C_1v62 sample 27, 119.7 ns at ss_085C_1v62
+sample 9 and 23.4 ns at ss_n40C_1v62 sample 18). en low for 50 ns followed by a
 new edge starts again the same way. The tail carries 3.39 mA on average while
-oscillating at typical and 4.57 mA at ff_n40C_1v98, 0.080 mA per um of its
+oscillating at typical and 4.56 mA at ff_n40C_1v98, 0.080 mA per um of its
 resistor's width. On a 1 us ramp of vdd, the divider's supply and en from 0 to
 1.62 V, the oscillator starts once vdd reaches 1.22 V at ss_n40C_1v62 and 1.29 V
 at ss_085C_1v62 (runs/modes.md, `make modes`, extracted core, made before the
@@ -199,35 +208,36 @@ extracted), each total in dBc/Hz at 1 MHz:
 
 | Point | f0, GHz | Swing, Vppd | QL | F, cycle / balanced | K, MHz/V, large / small | Leeson, cycle | FM, cycle | Total, cycle | Limited by | Total, balanced |
 |---|---|---|---|---|---|---|---|---|---|---|
-| band 11, vtune 0.2 V | 2.2227 | 2.02 | 6.05 | 2.28 / 7.48 | 39.5 / 54.1 | -123.6 | -130.3 | -122.8 | Leeson | -117.9 |
-| band 11, steepest (1.075 V) | 2.3297 | 2.18 | 6.12 | 2.28 / 7.86 | 113.5 / 160.7 | -123.7 | -121.2 | -119.2 | FM | -115.2 |
-| band 10, steepest (1.075 V) | 2.4001 | 2.26 | 6.25 | 2.32 / 8.21 | 114.4 / 175.5 | -123.7 | -121.1 | -119.2 | FM | -114.7 |
-| band 01, steepest (1.075 V) | 2.4771 | 2.37 | 6.39 | 2.36 / 8.60 | 121.9 / 192.6 | -123.7 | -120.5 | -118.8 | FM | -114.2 |
-| band 00, steepest (1.075 V) | 2.5622 | 2.51 | 6.56 | 2.39 / 9.06 | 135.6 / 212.9 | -123.8 | -119.6 | -118.2 | FM | -113.7 |
-| band 00, vtune 1.6 V | 2.6031 | 2.57 | 6.59 | 2.40 / 9.22 | 62.7 / 3.3 | -123.9 | -126.3 | -121.9 | Leeson | -118.0 |
+| band 11, vtune 0.2 V | 2.2313 | 2.03 | 6.07 | 2.28 / 7.52 | 40.6 / 54.7 | -123.6 | -130.1 | -122.7 | Leeson | -117.9 |
+| band 11, steepest (1.075 V) | 2.3395 | 2.19 | 6.14 | 2.29 / 7.90 | 112.7 / 162.7 | -123.7 | -121.2 | -119.3 | FM | -115.2 |
+| band 10, steepest (1.075 V) | 2.4109 | 2.27 | 6.26 | 2.33 / 8.25 | 114.5 / 177.9 | -123.7 | -121.1 | -119.2 | FM | -114.7 |
+| band 01, steepest (1.075 V) | 2.4889 | 2.38 | 6.40 | 2.36 / 8.65 | 123.9 / 195.3 | -123.7 | -120.4 | -118.7 | FM | -114.2 |
+| band 00, steepest (1.075 V) | 2.5753 | 2.53 | 6.58 | 2.40 / 9.12 | 137.5 / 216.1 | -123.8 | -119.5 | -118.1 | FM | -113.6 |
+| band 00, vtune 1.6 V | 2.6168 | 2.60 | 6.60 | 2.40 / 9.28 | 65.6 / 3.4 | -123.9 | -125.9 | -121.8 | Leeson | -118.0 |
 
 The FM term is mostly the 10 kohm varactor gate resistors' noise (about 3.5 dB
 above the taps'), and it limits wherever KVCO is steep, except in bands 10 and 01
-at ss_085C_1v62, where the Leeson term is the larger by less than 1 dB. Over the
-corners the worst cycle-averaged estimate is -116.43 dBc/Hz at ss_085C_1v62
-(band 11 at its steepest point) and the worst balanced-point bound -113.03 dBc/Hz
-at the same corner:
+at ss_085C_1v62, where the Leeson term is the larger by less than 1 dB. It also
+limits at the top of band 00 at ff_n40C_1v98, where the large-signal KVCO is
+still 88 MHz/V. Over the corners the worst cycle-averaged estimate is
+-116.51 dBc/Hz at ss_085C_1v62 (band 11 at its steepest point) and the worst
+balanced-point bound -112.92 dBc/Hz at the same corner:
 
 | Corner | Cycle-averaged, dBc/Hz | At | F there | Balanced-point bound, dBc/Hz |
 |---|---|---|---|---|
-| tt_027C_1v80 | -118.22 | band 00, steepest | 2.39 | -113.70 |
-| ss_n40C_1v62 | -119.22 | band 11, steepest | 2.09 | -113.65 |
-| ss_085C_1v62 | -116.43 | band 11, steepest | 2.52 | -113.03 |
-| ff_n40C_1v98 | -120.50 | band 00, steepest | 1.95 | -113.85 |
-| ff_085C_1v98 | -117.56 | band 00, steepest | 2.52 | -113.59 |
+| tt_027C_1v80 | -118.13 | band 00, steepest | 2.40 | -113.61 |
+| ss_n40C_1v62 | -119.27 | band 11, steepest | 2.10 | -113.55 |
+| ss_085C_1v62 | -116.51 | band 11, steepest | 2.53 | -112.92 |
+| ff_n40C_1v98 | -120.40 | band 00, steepest | 1.96 | -113.75 |
+| ff_085C_1v98 | -117.51 | band 00, steepest | 2.53 | -113.50 |
 
 A hand class-B figure for band 11 at vtune 0.2 V, with this run's inputs: the
-swing's peak A = 1.008 V on the tank's loss G = 2.877 mS gives Ps = A^2 G / 2 =
-1.46 mW, and f0 / (2 QL df) = 2.2227 GHz / (2 x 6.05 x 1 MHz) = 184. With the
+swing's peak A = 1.015 V on the tank's loss G = 2.862 mS gives Ps = A^2 G / 2 =
+1.47 mW, and f0 / (2 QL df) = 2.2313 GHz / (2 x 6.07 x 1 MHz) = 184. With the
 class-B pair's F near 1 + gamma (Rael and Abidi; Hajimiri and Lee), and gamma
 between 1 and 2 for short channels, the Leeson term is -124.2 to -122.4 dBc/Hz.
 The cycle-averaged estimate, -123.6 with F 2.28, lies inside that range; the
-balanced-point F of 7.48 gives -118.4, about 5 dB high, as the same arithmetic
+balanced-point F of 7.52 gives -118.4, about 5 dB high, as the same arithmetic
 with that F reproduces.
 
 ## Supply pushing
@@ -252,7 +262,7 @@ static figure above. Supply noise of 25 nV/rtHz at 1 MHz alone gives
 -110 dBc/Hz there, and 1 mV of ripple at 1 MHz gives spurs at -21 dBc. Feed vdd
 from a regulator whose noise at 1 MHz stays well below 25 nV/rtHz (for example
 8 nV/rtHz, 10 dB below the limit), and keep ripple at 1 MHz below 0.1 mV for
-spurs under -40 dBc. The model follows this pushing within 15.00% (Model, below).
+spurs under -40 dBc. The model follows this pushing within 15.99% (Model, below).
 
 ## Device stress
 
@@ -263,12 +273,12 @@ class, the worst over the bench's three runs. The kit rates these devices at
 
 | Class | tt_027C_1v80 | ss_n40C_1v62 | ss_085C_1v62 | ff_n40C_1v98 | ff_085C_1v98 |
 |---|---|---|---|---|---|
-| Pair, V | 1.33 | 1.09 | 1.02 | 1.74 | 1.25 |
-| Varactors, V | 2.03 | 1.70 | 1.68 | 2.39 | 2.18 |
-| Band switches, V | 1.46 | 0.95 | 1.14 | 1.78 | 1.50 |
-| Logic, V | 1.13 | 0.94 | 0.98 | 1.19 | 1.20 |
-| Buffer, V | 1.64 | 1.28 | 1.27 | 1.89 | 1.79 |
-| Worst, stress_v | 2.03 | 1.70 | 1.68 | 2.39 | 2.18 |
+| Pair, V | 1.34 | 1.09 | 1.03 | 1.75 | 1.26 |
+| Varactors, V | 2.03 | 1.71 | 1.68 | 2.39 | 2.19 |
+| Band switches, V | 1.46 | 0.95 | 1.15 | 1.78 | 1.52 |
+| Logic, V | 1.13 | 0.94 | 0.98 | 1.15 | 1.20 |
+| Buffer, V | 1.64 | 1.28 | 1.26 | 1.89 | 1.79 |
+| Worst, stress_v | 2.03 | 1.71 | 1.68 | 2.39 | 2.19 |
 
 The varactor of segment 3, whose gate sits near vdd to keep the top of vtune
 alive, exceeds the rating at typical and at both fast corners. This is open (the
@@ -315,11 +325,11 @@ of the five corners, written by `make model-params` from the same bench.
 
 | Corner | Band 00, % | Band 01, % | Band 10, % | Band 11, % | Worst, % | KVCO, worst, % | Pushing, worst, % |
 |---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | -0.195 | -0.237 | -0.252 | -0.196 | 0.252 | 2.49 | 4.06 |
-| ss_n40C_1v62 | -0.086 | -0.251 | -0.240 | -0.110 | 0.251 | 9.03 | 13.72 |
-| ss_085C_1v62 | -0.119 | -0.221 | -0.246 | -0.105 | 0.246 | 5.79 | 15.00 |
-| ff_n40C_1v98 | -0.250 | -0.248 | -0.262 | -0.235 | 0.262 | 1.68 | 3.41 |
-| ff_085C_1v98 | -0.190 | -0.261 | -0.264 | -0.171 | 0.264 | 3.06 | 7.58 |
+| tt_027C_1v80 | -0.195 | -0.232 | -0.251 | -0.196 | 0.251 | 2.67 | 4.33 |
+| ss_n40C_1v62 | -0.084 | -0.242 | -0.247 | -0.119 | 0.247 | 8.66 | 14.87 |
+| ss_085C_1v62 | -0.119 | -0.215 | -0.244 | -0.111 | 0.244 | 6.60 | 15.99 |
+| ff_n40C_1v98 | -0.252 | -0.250 | -0.261 | -0.237 | 0.261 | 2.11 | 3.30 |
+| ff_085C_1v98 | -0.192 | -0.264 | -0.269 | -0.176 | 0.269 | 3.28 | 8.19 |
 
 The band columns give the model's frequency less the transistors', at mid
 vtune, in percent of the transistors' (model_agreement, at most 1%). The KVCO
@@ -340,7 +350,7 @@ count at 32 MHz. It counts band 10 first to decide bit 1, then the band either
 side of the target to decide bit 0, and where the target lies between two bands'
 counts it keeps the one whose range is more likely to hold it. Band 00 takes a
 third count. After each band change it waits SETTLE reference cycles, 250 ns at
-32 MHz. The frequency settles within 20.9 ns after a band change and 117.4 ns
+32 MHz. The frequency settles within 23.4 ns after a band change and 119.7 ns
 after en in the startup run's 30 samples at each slow corner, and within 18 ns
 and 126 ns in the 200-sample start-up record, which was made before the buffer
 was drawn.
@@ -370,7 +380,7 @@ centre of the two bands' overlap fell at the five corners' model parameters made
 before the buffer was drawn: 0.49 to 0.62 of the way up for bands 11 and 10, 0.45
 to 0.57 for 10 and 01, and 0.35 to 0.52 for 01 and 00. The centre moves with
 temperature, which counts at one vtune cannot show, so each switch lies up to
-13.05 MHz from its overlap's centre (at ff_085C_1v98, band_select run). A search
+13.24 MHz from its overlap's centre (at ff_085C_1v98, band_select run). A search
 takes at most three windows of counting and waiting, 1563 reference cycles or
 48.84 us at 32 MHz.
 
@@ -381,7 +391,7 @@ midpoint the least margin falls to 0.04 counts, and at 110 mV below one target
 at ss_085C_1v62 gets a band that cannot reach it; above the midpoint 110 mV still
 keeps 2.92 counts (runs/band_hold.md, `make hold`, around the model, outside CI,
 with the model parameters made before the buffer was drawn). Within 50 mV either
-side the least margin is 6.59 counts, at ss_085C_1v62 with vtune 50 mV low
+side the least margin is 4.86 counts, at ss_n40C_1v62 with vtune 50 mV high
 (band_select run, the band_select_margin row).
 
 The band_select bench (`scripts/band_select_bench.py`) runs the logic in Icarus
@@ -396,11 +406,11 @@ both drawn leaves extracted:
 
 | Corner | Targets inside the union | Outside it | Failures | Least margin, counts, at -50, 0 and +50 mV |
 |---|---|---|---|---|
-| tt_027C_1v80 | 359 | 43 | 0 | 26.95, 25.98, 20.98 |
-| ss_n40C_1v62 | 363 | 43 | 0 | 8.33, 12.73, 7.73 |
-| ss_085C_1v62 | 356 | 42 | 0 | 6.59, 11.18, 13.26 |
-| ff_n40C_1v98 | 360 | 43 | 0 | 35.40, 42.40, 38.27 |
-| ff_085C_1v98 | 361 | 43 | 0 | 12.42, 17.42, 22.42 |
+| tt_027C_1v80 | 369 | 43 | 0 | 27.28, 26.17, 21.17 |
+| ss_n40C_1v62 | 367 | 42 | 0 | 11.39, 10.86, 4.86 |
+| ss_085C_1v62 | 365 | 42 | 0 | 8.54, 12.54, 11.43 |
+| ff_n40C_1v98 | 363 | 43 | 0 | 35.71, 42.71, 38.82 |
+| ff_085C_1v98 | 363 | 41 | 0 | 12.74, 17.74, 23.74 |
 
 The reset test finds no unknown output. `flow/band_select.sh` takes the logic
 through the stock OpenROAD flow on sky130_fd_sc_hd (about 2,340 cells after
@@ -419,7 +429,7 @@ and pins).
 
 ![vco_core layout](vco_core.png)
 
-The core is 119.8 um by 251.6 um. The tank stack runs down the axis between two
+The core is 119.8 um by 251.5 um. The tank stack runs down the axis between two
 metal 5 rails over metal 4: c_fixed as two anti-parallel halves, the three
 varactor slices, the three band units, then the pair as a common centroid (ABBA
 over BAAB) with dummies and a tap ring. Under the pair the tail's ten res_high_po
@@ -454,16 +464,18 @@ and the supply paths, vdd 0.61 ohm and vss 0.25 ohm (cells/supply_rails.spice).
 
 `signoff run` checks each drawn block's DRC (the kit's KLayout deck and Magic's
 full rules) and LVS in its own configuration, with one row on the block alone:
-core_gm_margin in `signoff/vco_core.toml` (least 2.586 at ss_085C_1v62 sample 22
+core_gm_margin in `signoff/vco_core.toml` (least 2.604 at ss_085C_1v62 sample 7
 in 30 samples at each slow corner), out_buf_drive in `signoff/out_buf.toml`
 (least 1.183 Vppd at ss_085C_1v62) and macro_lo_drive_tt in
-`signoff/haulo_macro.toml` (1.696 Vppd at typical, with the LEF checked too),
-all from `make test` on a clean clone. The pictures are made by
+`signoff/haulo_macro.toml` (1.706 Vppd at typical, with the LEF checked too),
+where the own row macro_f_high_ff_hot also holds the top of band 00 on the
+macro's extraction (2.5108 GHz at ff_085C_1v98), all from `make test` on a clean
+clone. The pictures are made by
 `make doc/vco_core.png doc/out_buf.png doc/haulo_macro.png`.
 
 ## Integration
 
-You place haulo_macro as a hard block of 119.8 um by 309.1 um, with its abstract
+You place haulo_macro as a hard block of 119.8 um by 309.0 um, with its abstract
 in `build/layout/haulo_macro.lef` (written by `make layout`). The LEF gives the
 size, every pin on its layer and an obstruction over the rest of the macro's
 metal, from local interconnect to metal 5, so route over the macro on no layer.
@@ -472,16 +484,16 @@ metal, from local interconnect to metal 5, so route over the macro on no layer.
 
 | Pin | Layer | Pin box, um from the lower left corner | Edge | Use |
 |---|---|---|---|---|
-| tp | metal 5 | 0 to 36.8 by 305.1 to 309.1 | top | inductor end |
-| tn | metal 5 | 38.8 to 75.6 by 305.1 to 309.1 | top | inductor end |
-| vdd | metal 5 | 86.8 to 95.2 by 305.1 to 309.1 | top | supply |
+| tp | metal 5 | 0 to 36.8 by 305.0 to 309.0 | top | inductor end |
+| tn | metal 5 | 38.8 to 75.6 by 305.0 to 309.0 | top | inductor end |
+| vdd | metal 5 | 86.8 to 95.2 by 305.0 to 309.0 | top | supply |
 | vss | metal 5 | 0 to 75.6 by 0 to 4.0 | bottom | ground |
 | vtune | metal 3 | 81.6 to 82.0 by 0 to 1.0 | bottom | from your loop filter |
 | en | metal 3 | 84.1 to 84.5 by 0 to 1.0 | bottom | logic |
 | band0 | metal 3 | 118.8 to 119.8 by 146.6 to 147.0 | right | logic |
 | band1 | metal 3 | 118.8 to 119.8 by 147.4 to 147.8 | right | logic |
-| outp | metal 4 | 0 to 1.0 by 263.1 to 264.1 | left | to your divider |
-| outn | metal 4 | 118.8 to 119.8 by 263.1 to 264.1 | right | to your divider |
+| outp | metal 4 | 0 to 1.0 by 263.0 to 264.0 | left | to your divider |
+| outn | metal 4 | 118.8 to 119.8 by 263.0 to 264.0 | right | to your divider |
 
 ### The inductor
 
@@ -504,7 +516,7 @@ pin. Currents are averages while oscillating (startup bench, `signoff run signof
 
 | Path | Typical | ff_n40C_1v98 | Pin width | Your feed, at least |
 |---|---|---|---|---|
-| Inductor centre tap (the tail) | 3.39 mA | 4.57 mA | 36.8 um a side | 1.2 um of metal 5 |
+| Inductor centre tap (the tail) | 3.39 mA | 4.56 mA | 36.8 um a side | 1.2 um of metal 5 |
 | vdd pin (bias string and buffer) | 1.41 mA | 1.94 mA | 8.4 um | 0.4 um of metal 5 |
 | vss pin (all of them) | 4.80 mA | 6.51 mA | 75.6 um | 1.6 um of metal 5 |
 
@@ -532,9 +544,10 @@ the two loads match, for example by giving outp's lead about 8 fF more.
 - The haulo benches simulate the core's and the buffer's own extractions, joined
   by the rails' and supply paths' resistance, so the macro's joining wires are
   left out of them: they add 18.7 fF on tp, 20.5 fF on tn and 5 to 13 fF on the
-  outputs in the macro's extraction. Only macro_lo_drive_tt, at typical,
-  simulates the whole macro's extraction. The divider and the route to it keep
-  estimated wire loads.
+  outputs in the macro's extraction. Only two rows simulate the whole macro's
+  extraction: macro_lo_drive_tt, at typical, and macro_f_high_ff_hot, the top of
+  band 00 at ff_085C_1v98. The divider and the route to it keep estimated wire
+  loads.
 - Supply pushing is static, from tuning curves at three supplies. No transient
   with ripple on vdd was run.
 - Device stress is checked against the kit's 1.95 V figure only. No ageing,
