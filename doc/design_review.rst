@@ -4,8 +4,8 @@ Design review findings
 The plan of this oscillator was reviewed before design work began, a second
 reading of the plan added two cases, a review of the first landed circuit added
 nine more (findings 14 to 22), and a review after the specification was built
-added six (23 to 28). Rows C1 and on come from checks of the assembled macro
-outside those reviews. This table keeps each finding with the run
+added six (23 to 28). Rows C1 and on come from checks of the built macro and
+its documents outside those reviews. This table keeps each finding with the run
 that answers it and that run's result. Unless a row says otherwise, figures come
 from the extracted core (vco_core drawn by ``layout/vco_core.py``, extracted and
 with its fingers merged) inside the schematic of the rest, in the ``signoff run``
@@ -307,3 +307,9 @@ of ``signoff/haulo.toml`` that ``make test`` makes, on 2026-12-25.
      - minor
      - c_fixed halves 11.25 to 11.15 um
      - macro_f_high_ff_hot (tuning, extracted macro): 2.5108 GHz
+   * - C2
+     - Band kept after a temperature change can miss a target near its
+       edge; the datasheet did not say so
+     - minor
+     - Datasheet, Band selection: search again after the temperature moves
+     - none, documents only

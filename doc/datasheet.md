@@ -394,6 +394,12 @@ with the model parameters made before the buffer was drawn). Within 50 mV either
 side the least margin is 4.86 counts, at ss_n40C_1v62 with vtune 50 mV high
 (band_select run, the band_select_margin row).
 
+The band found is right for the temperature at which the search ran. The bands'
+edges move with temperature while the chosen code stays, so a band chosen at one
+end of the temperature range can fail to reach a target near its edge at the
+other end. Run the search again after the temperature has moved, for example at
+each channel change.
+
 The band_select bench (`scripts/band_select_bench.py`) runs the logic in Icarus
 around the model with each corner's parameters, with vtune held at vdd / 2 and
 50 mV either side of it, and a 32 MHz reference. It steps the target over the
